@@ -8,25 +8,20 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := $(basename $(notdir $(wildcard cells/*.cell)))
-SCH := $(CELLS:%=cells/%.sch)
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all netlists test tools-test typical clean
-# The drafted schematics are sources: never delete them as intermediates.
-.SECONDARY:
 all: netlists build/cosim/cal_search_cosim.so
 
 netlists: $(NETLISTS)
 
-# The schematics are drafted from the device lists by tools/mksch.tcl, and committed.
-cells/%.sch: cells/%.cell tools/mksch.tcl
-	tclsh tools/mksch.tcl $< $@
-
+# Each netlist's top level is a .subckt, so that a bench may .include a leaf that its
+# configuration does not list.
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells build/xschem-home/.xschem
 	cd build && HOME=$(CURDIR)/build/xschem-home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory' -o $(CURDIR)/build/cells -N $*.spice $(CURDIR)/$<
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/cells -N $*.spice $(CURDIR)/$<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 test: tools-test tb cosim_smoke

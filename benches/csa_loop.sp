@@ -13,6 +13,13 @@ begonia-charge csa_loop: the charge amplifier's loop gain with its real load, de
 .param vdd=1.8
 .include ../spice/csa.spice
 .include ../spice/shaper.spice
+* the leaves that signoff/csa_core.toml does not list (signoff/begonia.toml lists them all and
+* simulates its own copies)
+.include ../build/cells/csa_amp.spice
+.include ../build/cells/shaper_amp.spice
+.include ../build/cells/trim_ladder.spice
+.include ../build/cells/buffer.spice
+.include ../build/cells/bias.spice
 .param cdet=1p
 vsup sup 0 {vdd}
 rsup sup vdd 1

@@ -36,32 +36,32 @@ C {lab_pin.sym} 720.0 -30.0 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 720.0 0.0 0 1 {name=l8 lab=vdd}
 T {M1's twin on vref: equal gm and equal 1/f area} 640 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=CF1
-W=4.6
-L=4.6
+W=4.85
+L=4.85
 MF=1
 model=cap_mim_m3_1}
 C {lab_pin.sym} 1400.0 -30.0 0 1 {name=l9 lab=in}
 C {lab_pin.sym} 1400.0 30.0 0 1 {name=l10 lab=out}
-T {50 fF unit (2 fF/um2 x 21.2 um2 + perimeter); Cf = two units = 100 fF: 10 mV/fC} 1340 50 0 0 0.2 0.2 {}
+T {50.0 fF unit at tt by a one-device .ac run of the kit model (benches/mim_unit.sp); Cf = two units = 100 fF: 10 mV/fC} 1340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=CF2
-W=4.6
-L=4.6
+W=4.85
+L=4.85
 MF=1
 model=cap_mim_m3_1}
 C {lab_pin.sym} 2100.0 -30.0 0 1 {name=l11 lab=in}
 C {lab_pin.sym} 2100.0 30.0 0 1 {name=l12 lab=out}
 T {second 50 fF unit of Cf} 2040 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CI1
-W=4.6
-L=4.6
+W=4.85
+L=4.85
 MF=1
 model=cap_mim_m3_1}
 C {lab_pin.sym} 0.0 370.0 0 1 {name=l13 lab=in}
 C {lab_pin.sym} 0.0 430.0 0 1 {name=l14 lab=vcal_sw}
 T {50 fF unit of Cinj, same shape as Cf's: 40 fC = 100 fF x 400 mV} -60 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=CI2
-W=4.6
-L=4.6
+W=4.85
+L=4.85
 MF=1
 model=cap_mim_m3_1}
 C {lab_pin.sym} 700.0 370.0 0 1 {name=l15 lab=in}
