@@ -5,7 +5,8 @@ begonia-charge channel: the whole channel with its search logic, from power-up t
 * through 50 ohm); the supply ramps from 0 to {vdd} in 10 us; rst_n rises at 15 us.
 * The logic runs its search with the 400 mV calibration step (40 fC). Once done, the bench moves
 * vcal_lo while inj is low and sends three test pulses through tpulse: 5, 25 and 45 fC at
-* 150, 166 and 182 us.
+* 150, 166 and 182 us; then the detector's own 25 fC, a 10 ns current pulse drawn out of `in`
+* at 198 us, which no ratio to Cinj helps (detector_peak_mv).
 * Prints: trim_time_us (supply ramp start to done), code, peak_mv (the 25 fC peak above its
 * baseline), peak5_mv, peak45_mv, gain_mv_fc (post: least-squares slope of the three peaks),
 * each trial's decision (trialN_bitB), the CSA's high-impedance node at the first AZ
@@ -26,6 +27,8 @@ vtp tps 0 pwl(0 0 150u 0 150.005u {vdd} 155u {vdd} 155.005u 0 166u 0 166.005u {v
 + 171.005u 0 182u 0 182.005u {vdd} 187u {vdd} 187.005u 0)
 rtp tps tpulse 50
 vzero zero 0 0
+* the detector's own charge: 2.5 uA for 10 ns (1 ns edges), 25 fC out of in
+idet in 0 pwl(0 0 198u 0 198.001u 2.5u 198.010u 2.5u 198.011u 0)
 
 * The logic: din = {force_code[4:0], force_en, tpulse, cmp, rst_n, clk} (test inputs tied low),
 * dout = {done, prst, az, inj, trim[4:0]}. d_cosim takes a list's first node as the MSB.
@@ -43,7 +46,7 @@ xchan in out vref vbl vcal_hi vcal_lo inj az prst t0 t1 t2 t3 t4 cmp vdd 0 chann
 
 .control
 save out done az inj t0 t1 t2 t3 t4 cmp xchan.xcsa.hiz xchan.xsh.xnet.ao
-tran 10n 192u uic
+tran 10n 204u uic
 meas tran t_done when v(done)=0.9 rise=1
 let trim_time_us = t_done*1e6
 print trim_time_us
@@ -108,8 +111,12 @@ while k < 3
   let k = k + 1
 end
 print peak_mv peak5_mv peak45_mv
-meas tran amp_max max v(xchan.xsh.xnet.ao) from=60u to=190u
-meas tran amp_min min v(xchan.xsh.xnet.ao) from=60u to=190u
+meas tran dbase avg v(out) from=196u to=198u
+meas tran dtop max v(out) from=198u to=202u
+let detector_peak_mv = (dtop - dbase)*1000
+print detector_peak_mv
+meas tran amp_max max v(xchan.xsh.xnet.ao) from=60u to=204u
+meas tran amp_min min v(xchan.xsh.xnet.ao) from=60u to=204u
 let amp_max_mv = amp_max*1000
 let amp_min_mv = amp_min*1000
 print amp_max_mv amp_min_mv

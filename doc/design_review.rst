@@ -4,7 +4,9 @@ Design review of the plan
 The plan (the architecture and its budgets) was read, before any design work, by reviewers who
 had no part in it and had only the requirements and the plan. They worked concrete cases by
 hand with the kit's model cards; nothing was simulated. A second reading of the plan added case
-R1. Each row names the failing case, its severity, the fix, and the test or run that covers it.
+R1. The first whole channel (schematic, three corners) was then read the same way, with runs of
+its own decks at conditions that CI did not use: cases R2 to R6. Each row names the failing
+case, its severity, the fix, and the test or run that covers it.
 "Covered by" names a bench of ``signoff/begonia.toml`` or a case of the logic's bench in ``tb/``.
 
 .. list-table::
@@ -96,3 +98,48 @@ R1. Each row names the failing case, its severity, the fix, and the test or run 
      - No pole-zero element; the undershoot of the plain CR is a few mV.
      - baseline (own row ``baseline_recovery``): the output 10 us after an uncancelled 50 fC
        pulse lies within 5 mV of its baseline.
+   * - R2
+     - Cf and Cinj were built of cap_mim_m3_1 units of 4.6 x 4.6 um taken as 50 fF; the kit's
+       model gives 45.1 fF (a one-device .ac run), so both were 90 fF. Every gain is referred
+       to 100 fF of Cinj, so the search trimmed the test-charge peak right, while a detector's
+       own 25 fC after the search at tt peaked at 277.7 mV in the review's run, 11% high.
+     - serious
+     - Units of 50.0 fF at tt in the kit's model, 4.85 um square, sized by the bench
+       ``mim_unit`` (a one-device .ac run), for Cf and Cinj alike; the other capacitors whose
+       value sets a gain or a ratio checked the same way.
+     - channel prints ``detector_peak_mv`` (a 10 ns current pulse of 25 fC drawn out of ``in``
+       after the search): own row ``detector_peak``, 245 to 255 mV at tt; the datasheet gives
+       it at every corner, where the MIM corners move Cf.
+   * - R3
+     - The ENC is worst at slow and hot at low supply (245 e- at ss, 1.7 V, 85 C in the
+       crossings run), a corner that CI did not run.
+     - moderate
+     - A fourth locked corner, ss_hot (ss, 1.7 V, 85 C, passives high).
+     - every row at ss_hot in CI, gain_spread's 30 mismatch samples there too.
+   * - R4
+     - The leaf schematics were written by a program from device lists, a device a grid cell
+       with a label on every pin; the circuit could not be read from them, and the source was
+       not the schematic.
+     - serious (style of the field)
+     - The schematics are the sources, drawn by hand in xschem: signal left to right, supplies
+       at top and bottom, matched devices side by side, wires for local connections, the reason
+       for each size beside its device; the trim ladder in bussed instances. The writer and the
+       device lists are gone.
+     - ``make`` netlists the schematics; each netlist was compared device by device with the
+       one before, and every bench gives the same figures; the bias fault's patch applies to
+       the schematic.
+   * - R5
+     - The gain falls at small charges (9.4 mV/fC at 0.5 fC against 9.95 at 50 fC at tt): the
+       continuous reset discharges Cf with a small-signal time constant near 17 us against a
+       1 us peaking time. Inside the INL row.
+     - note
+     - None now. A reset compensated by a scaled replica of Mf at the shaper's input is a
+       later step beyond the specification, with its own review.
+     - linearity prints the peak at each charge (the datasheet's gain-over-charge plot).
+   * - R6
+     - On every cancel the output falls to 0 V for a few us: the shaper amplifier and the
+       buffer cut off. The baseline is back before each AZ at every corner, so the search is
+       not affected.
+     - note
+     - None now; the model must reproduce a trial's timing with it.
+     - channel prints the baseline at each AZ (``baseline_az0_mv`` to ``baseline_az4_mv``).

@@ -38,8 +38,8 @@ proc script {dir args} {
 # sqrt(2.42426e-10 + 1e-10 + 4e-10)/1e-6 = 27.2475 e-.
 test known-1 {trap counts of the hand-worked case} -body {
     set r [result --decades 2]
-    list [dict get $r traps_xm1] [dict get $r traps_xm2]
-} -result {200.0 200.0}
+    list [dict get $r traps_in] [dict get $r traps_vref] [dict get $r devices_in] [dict get $r area_vref_um2]
+} -result {200.0 200.0 1 100.0}
 test known-2 {flicker term at its bound and at the mean} -body {
     set r [result --decades 2]
     list [near [dict get $r enc_flicker_e] 15.5700] [near [dict get $r enc_flicker_mean_e] 14.1421]
@@ -69,9 +69,19 @@ test halved-1 {a device of half the area has half the traps and sqrt 2 more sigm
 test halved-2 {the halved device is caught: fewer traps, a higher bound} -body {
     set r [result --decades 2 --netlist [file join $cases cells_halved.spice]]
     # N1 = 100: bound = 2e-10 + 3 sqrt(2e-22 + 1e-22) = 2.51962e-10 V^2 -> 15.873 e-
-    list [dict get $r traps_xm1] [near [dict get $r enc_flicker_e] 15.8733] \
+    list [dict get $r traps_in] [near [dict get $r enc_flicker_e] 15.8733] \
          [expr {[dict get $r enc_flicker_e] > 15.5700 * 1.01}]
 } -result {100.0 1 1}
+
+# The extracted layout's form: each side in two single-finger devices of half the width (100
+# traps and half the power each), under other names, and a dummy gated by vdd. The variance is
+# the same, 4 (0.5e-10)^2 (2/100) = 2e-22 V^4, so the bound is the hand-worked one.
+test fingers-1 {fingers found by their gates, each with its own trap count; the dummy left out} -body {
+    set dir [folder fingers {noise_devices.dat noise_devices_fingers.dat cells.spice cells_fingers.spice}]
+    set r [lfnoise::run [list --from $dir --decades 2]]
+    list [dict get $r devices_in] [dict get $r devices_vref] [dict get $r traps_in] \
+         [near [dict get $r enc_flicker_e] 15.5700] [near [dict get $r enc_e] 27.2475]
+} -result {2 2 200.0 1 1}
 
 test bad-1 {a missing file fails with its name} -body {
     script [folder nogain {gain.dat {}}]
@@ -87,6 +97,9 @@ test bad-3 {a garbled number fails} -body {
 test bad-4 {a missing input device fails} -body {
     script [folder noxm2 {noise_devices.dat noise_devices_no_xm2.dat}]
 } -match glob -result {1 {lfnoise: *no noise of input device xcsa.xs.xcore.xm2*}}
+test bad-4b {a netlist with no device gated by vref fails} -body {
+    script [folder novref {cells.spice cells_no_vref.spice}]
+} -match glob -result {1 {lfnoise: *no input device with its gate on vref*}}
 test bad-5 {a non-positive area fails} -body {
     script [folder zero {cells.spice cells_zero.spice}]
 } -match glob -result {1 {lfnoise: *non-positive w*}}

@@ -29,12 +29,16 @@
 #   noise_spectrum.dat  frequency, onoise_spectrum (V/rtHz at the output), inoise_spectrum (A/rtHz)
 #   noise_devices.dat   frequency and every device's output noise density (ngspice wrdata, with names)
 #   gain.dat            gain_v_per_e = N   (output peak per electron, from the bench's transient)
-#   cells.spice         the netlist that was simulated, for the pair's W, L and fingers
+#   cells.spice         the netlist that was simulated, for the devices of the cell (csa_core)
+# The devices are found by their nets inside the cell, so the schematic (XM1, XM2 of W 120 in 12
+# fingers) and the extracted layout (24 single-finger devices and dummies under other names)
+# give the same answer: the input pair is every MOS whose gate is `in` or `vref` (each finger
+# is a device with its own Poisson trap count), the reset devices every other MOS with a source
+# or drain on `in`. Dummies have their gates on a supply and count in neither.
 # Prints name = number lines; exits non-zero with a message on any missing or bad input.
 #
 # usage: tclsh tools/lfnoise.tcl --from DIR [--nt 1] [--kappa 2] [--decades D] [--ileak 100e-12]
-#          [--pair {xcsa.xs.xcore.xm1 xcsa.xs.xcore.xm2}] [--parallel {xcsa.xs.xcore.xmf xcsa.xs.xcore.xmrst}]
-#          [--csa {xcsa. xbias.}] [--cell csa_core] [--netlist FILE]
+#          [--core xcsa.xs.xcore] [--csa {xcsa. xbias.}] [--cell csa_core] [--netlist FILE]
 
 namespace eval lfnoise {
     variable q 1.602176634e-19
@@ -124,33 +128,35 @@ proc lfnoise::band_decades {freq dens} {
     return [expr {max(1.0, log10($fhi / $flo))}]
 }
 
-# W, L, nf of instance INST (e.g. XM1) inside .subckt CELL of a SPICE netlist.
-proc lfnoise::geometry {path cell inst} {
+# The MOS devices of .subckt CELL in a SPICE netlist: a list of {inst d g s b w l}, w the total
+# width of all fingers. A MOS is a line whose model name holds "fet".
+proc lfnoise::mosfets {path cell} {
     set text [readfile $path]
     regsub -all {\n\+} $text " " text
-    set inside 0
+    set inside 0; set found 0; set devs {}
     foreach line [split $text \n] {
         set t [string trim $line]
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" "$t "]} { set inside 1; continue }
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" "$t "]} { set inside 1; set found 1; continue }
         if {$inside && [regexp -nocase {^\.ends} $t]} { set inside 0; continue }
-        if {!$inside} continue
-        if {[string equal -nocase [lindex [regexp -all -inline {\S+} $t] 0] $inst]} {
-            set geo [dict create nf 1]
-            foreach key {w l nf} {
-                if {[regexp -nocase "\\s${key}\\s*=\\s*(\\S+)" " $t" -> val]} {
-                    dict set geo $key [number [string trim $val '] "$path: $inst $key"]
-                }
+        if {!$inside || ![regexp -nocase {^[mx]} $t]} continue
+        set tok [regexp -all -inline {\S+} $t]
+        set model [lindex $tok 5]
+        if {[llength $tok] < 6 || [string first = $model] >= 0 || ![string match -nocase *fet* $model]} continue
+        set inst [lindex $tok 0]
+        set geo [dict create]
+        foreach key {w l} {
+            if {[regexp -nocase "\\s${key}\\s*=\\s*(\\S+)" " $t" -> val]} {
+                dict set geo $key [number [string trim $val '] "$path: $inst $key"]
             }
-            foreach key {w l} {
-                if {![dict exists $geo $key]} { fail "$path: $inst in $cell has no $key" }
-            }
-            dict for {k v} $geo {
-                if {$v <= 0} { fail "$path: $inst in $cell has a non-positive $k ($v)" }
-            }
-            return $geo
         }
+        foreach key {w l} {
+            if {![dict exists $geo $key]} { fail "$path: $inst in $cell has no $key" }
+            if {[dict get $geo $key] <= 0} { fail "$path: $inst in $cell has a non-positive $key ([dict get $geo $key])" }
+        }
+        lappend devs [list $inst {*}[string tolower [lrange $tok 1 4]] [dict get $geo w] [dict get $geo l]]
     }
-    fail "$path: no device $inst in subcircuit $cell"
+    if {!$found} { fail "$path: no subcircuit $cell" }
+    return $devs
 }
 
 # The statistical bound on the flicker power: P is a list of powers, N of trap counts.
@@ -168,9 +174,7 @@ proc lfnoise::bound {P N kappa} {
 proc lfnoise::run {argv} {
     variable q
     set opt [dict create from "" nt 1.0 kappa 2.0 decades "" ileak 100e-12 \
-        pair {xcsa.xs.xcore.xm1 xcsa.xs.xcore.xm2} \
-        parallel {xcsa.xs.xcore.xmf xcsa.xs.xcore.xmrst} \
-        csa {xcsa. xbias.} cell csa_core netlist ""]
+        core xcsa.xs.xcore csa {xcsa. xbias.} cell csa_core netlist ""]
     if {[llength $argv] % 2} { fail "options come in pairs: --name value" }
     foreach {k v} $argv {
         set key [string range $k 2 end]
@@ -187,6 +191,23 @@ proc lfnoise::run {argv} {
     if {[dict get $opt kappa] < 1} { fail "--kappa is <A^2>/<A>^2 and cannot be below 1" }
     set netlist [dict get $opt netlist]
     if {$netlist eq ""} { set netlist [file join $dir cells.spice] }
+
+    # the cell's devices by role: the pair's two sides by gate, the reset devices on `in`
+    set core [string tolower [dict get $opt core]]
+    set sides [dict create in {} vref {}]
+    set parallel {}
+    foreach dev [mosfets $netlist [dict get $opt cell]] {
+        lassign $dev inst d g s b w l
+        set path $core.[string tolower $inst]
+        if {[dict exists $sides $g]} {
+            dict lappend sides $g [list $path [expr {$w * $l}]]
+        } elseif {$d eq "in" || $s eq "in"} {
+            lappend parallel $path
+        }
+    }
+    dict for {side devs} $sides {
+        if {![llength $devs]} { fail "$netlist: no input device with its gate on $side in [dict get $opt cell]" }
+    }
 
     # the gain per electron
     set gtext [readfile [file join $dir gain.dat]]
@@ -235,27 +256,28 @@ proc lfnoise::run {argv} {
         foreach pre [dict get $opt csa] { if {[string match "$pre*" $p]} { set incsa 1 } }
         if {!$incsa} continue
         set p_csa [expr {$p_csa + $pw}]
-        foreach dev [dict get $opt parallel] {
+        foreach dev $parallel {
             if {[string match "$dev.*" $p]} { set p_pardev [expr {$p_pardev + $pw}] }
         }
     }
 
-    # the pair's flicker, area and trap counts
-    set P {}; set A {}; set names {}; set fsum {}
-    foreach dev [dict get $opt pair] {
-        set hit ""
-        foreach n $totals { if {[string match "$dev.*" [devpath $n]]} { set hit $n } }
-        if {$hit eq ""} { fail "$dpath: no noise of input device $dev" }
-        if {![dict exists $present $hit.1overf]} { fail "$dpath: no flicker component of $dev ($hit.1overf)" }
-        set fl [squares [column $dnames $drows $hit.1overf $dpath]]
-        lappend P [integrate $freq $fl]
-        if {$fsum eq ""} { set fsum $fl } else {
-            set s {}; foreach a $fsum b $fl { lappend s [expr {$a + $b}] }; set fsum $s
+    # the pair's flicker, area and trap counts, device by device
+    set P {}; set A {}; set side_of {}; set fsum {}
+    dict for {side devs} $sides {
+        foreach dev $devs {
+            lassign $dev path area
+            set hit ""
+            foreach n $totals { if {[string match "$path.*" [devpath $n]]} { set hit $n } }
+            if {$hit eq ""} { fail "$dpath: no noise of input device $path" }
+            if {![dict exists $present $hit.1overf]} { fail "$dpath: no flicker component of $path ($hit.1overf)" }
+            set fl [squares [column $dnames $drows $hit.1overf $dpath]]
+            lappend P [integrate $freq $fl]
+            if {$fsum eq ""} { set fsum $fl } else {
+                set s {}; foreach a $fsum b $fl { lappend s [expr {$a + $b}] }; set fsum $s
+            }
+            lappend A $area
+            lappend side_of $side
         }
-        set inst [string toupper [lindex [split $dev .] end]]
-        set geo [geometry $netlist [dict get $opt cell] $inst]
-        lappend A [expr {[dict get $geo w] * [dict get $geo l]}]
-        lappend names [string tolower $inst]
     }
     if {[dict get $opt decades] ne ""} {
         set dec [number [dict get $opt decades] "--decades"]
@@ -286,7 +308,15 @@ proc lfnoise::run {argv} {
         enc_leakage_e [expr {sqrt($p_shot) / $g}] \
         enc_shaper_e [expr {sqrt($p_sh) / $g}] \
         flicker_decades $dec]
-    foreach nm $names n $N a $A { lappend out traps_$nm $n area_${nm}_um2 $a }
+    # each side's trap count and gate area, summed over its fingers
+    foreach side {in vref} {
+        set n_side 0.0; set a_side 0.0; set k 0
+        foreach sd $side_of n $N a $A {
+            if {$sd ne $side} continue
+            set n_side [expr {$n_side + $n}]; set a_side [expr {$a_side + $a}]; incr k
+        }
+        lappend out traps_$side $n_side area_${side}_um2 $a_side devices_$side $k
+    }
     # the bound's sensitivity to the assumed trap density
     foreach {tag scale} {nt_low 0.1 nt_high 10.0} {
         set Ns {}; foreach n $N { lappend Ns [expr {$n * $scale}] }
