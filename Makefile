@@ -1,6 +1,7 @@
 # begonia-charge: builds the leaf netlists from their xschem schematics, and runs the tests.
-#   make          netlists every leaf cell into build/cells/, and builds the search logic for
-#                 ngspice's d_cosim (build/cosim/cal_search_cosim.so)
+#   make          netlists every leaf cell into build/cells/, draws the core's layout
+#                 (build/layout/csa_core.gds), and builds the search logic for ngspice's d_cosim
+#                 (build/cosim/cal_search_cosim.so)
 #   make test     the measurement tools' tests, the search logic's benches and its d_cosim smoke deck
 #   make typical  the whole channel with its search logic at typical, 1.8 V, 27 C
 #   make flow     the search logic through the kit's OpenROAD flow (slack and violations)
@@ -12,7 +13,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all netlists test tools-test typical clean
-all: netlists build/cosim/cal_search_cosim.so
+all: netlists layout build/cosim/cal_search_cosim.so
 
 netlists: $(NETLISTS)
 
@@ -108,3 +109,19 @@ plots: all
 crossings: all
 	tclsh tools/crossings.tcl
 .PHONY: crossings
+
+# The drawn core, csa_core, from its Magic script (layout/csa_core.tcl): make layout writes
+# build/layout/csa_core.gds, which signoff/csa_core.toml checks and extracts
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/csa_core.gds
+build/layout/csa_core.gds: layout/csa_core.tcl
+	@mkdir -p build/layout && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/csa_core.log 2>&1
+	@test -s $@ && ! grep -q '^Error' build/layout/csa_core.log || \
+	  { rm -f $@; tail -20 build/layout/csa_core.log; echo "magic wrote no GDS for csa_core"; exit 1; }
+.PHONY: layout
+
+# A picture of the drawn core for the datasheet, from its GDS with KLayout
+PYTHON_EXE ?= python3
+doc/plots/csa_core_layout.png: build/layout/csa_core.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< csa_core $@

@@ -12,8 +12,9 @@
 .subckt csa_split in out vref vcal_sw vgf prst vbn vbp vbcn vbcp vdd vss hiz_a hiz_f
 XCORE in hiz_f vref vcal_sw vgf prst tail fold_p fold_n vdd vss csa_core
 XAMP tail fold_p fold_n hiz_a out vbn vbp vbcn vbcp vdd vss csa_amp
-* estimated wire load: the input node, pair gates to Cf, Cinj and the pad
-CWIN in vss 20f
+* estimated wire load: the detector's bump to the core's in port (the core's own wiring of in,
+* from the pair's gates to Cf, Cinj and the reset devices, is drawn and extracted)
+CWIN in vss 10f
 * estimated wire load: the high-impedance node, amplifier to Cf and the follower's gate
 CWHIZ hiz_a vss 10f
 * estimated wire load: the follower's output to the shaper

@@ -43,6 +43,13 @@ seen on the schematic in ngspice with the kit's models, at the corner named.
 
 ## Charge amplifier
 
+- **A detector's own charge read 11% high while every test-charge figure looked right**
+  (design review R2). Cause: the 50 fF units of Cf and Cinj were sized by area and the 2 fF/um²
+  of the plan; the kit's model gives 45.1 fF for 4.6 x 4.6 um (bench mim_unit, tt), so Cf and
+  Cinj were both 90 fF and the ratio that the search trims hid it. Fix: 4.85 um square, 50.0 fF
+  at tt by that one-device .ac run; the channel bench now also sends the detector's own 25 fC
+  after the search (250.7 mV at tt, schematic).
+
 - **Open-loop gain 51 dB in the first cut.** Cause: vbcn (unit Vgs + 0.25 V) put the folding
   node at 0.24 V, so the NMOS cascode was in triode with hiz at 0.37 V. Fix: a local cascode-gate
   diode, long and wide cascodes, and sinks of two unit strips in series: now 55 to 61 dB. Still
