@@ -4,177 +4,276 @@ K {}
 V {}
 S {}
 E {}
-T {bias: beta multiplier with start-up; 5 uA units for vbn and vbp, cascode gates, the reset device's current} 0 -200 0 0 0.5 0.5 {}
-T {Drafted by tools/mksch.tcl from bias.cell; edit that file, then run make.} 0 -160 0 0 0.3 0.3 {}
-C {opin.sym} -400 0 0 0 {name=p1 lab=vbn}
-C {opin.sym} -400 40 0 0 {name=p2 lab=vbp}
-C {opin.sym} -400 80 0 0 {name=p3 lab=vbcn}
-C {opin.sym} -400 120 0 0 {name=p4 lab=vbcp}
-C {opin.sym} -400 160 0 0 {name=p5 lab=vgf}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1
+T {bias: beta multiplier with start-up; 5 uA units for vbn and vbp, cascode gates, the reset device's current} 0 -860 0 0 0.4 0.4 {}
+T {A beta multiplier on res_high_po with a start-up that turns off, giving the channel's reference gates:
+vbn, the gate of the NMOS unit nfet_01v8 W=2 L=1, and vbp, the gate of the PMOS unit pfet_01v8 W=6 L=1, each carrying 5 uA;
+vbcn, the NMOS cascode gate, about Vgs(unit) + 0.25 V; vbcp, the PMOS cascode gate, about vdd - |Vgs(unit)| - 0.25 V;
+vgf, about 10 nA sourced into csa_core's replica of the reset device.} 0 -810 0 0 0.25 0.25 {}
+C {opin.sym} 3000 -90 0 0 {name=p1 lab=vbn}
+C {opin.sym} 3000 -330 0 0 {name=p2 lab=vbp}
+C {opin.sym} 1780 -360 0 0 {name=p3 lab=vbcn}
+C {opin.sym} 2080 -320 0 0 {name=p4 lab=vbcp}
+C {opin.sym} 2500 -80 0 0 {name=p5 lab=vgf}
+C {iopin.sym} 40 -600 0 1 {name=p6 lab=vdd}
+C {iopin.sym} 40 160 0 1 {name=p7 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 -200 0 1 {name=MN1
 W=2
 L=1
 nf=1}
-C {lab_pin.sym} 20.0 -30.0 0 1 {name=l1 lab=nr}
-C {lab_pin.sym} -20.0 0.0 0 0 {name=l2 lab=nr}
-C {lab_pin.sym} 20.0 30.0 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 20.0 0.0 0 1 {name=l4 lab=vss}
-T {the NMOS unit itself: its gate, filtered, is vbn} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MN2
+C {sky130_fd_pr/nfet_01v8.sym} 1280 -200 0 0 {name=MN2
 W=8
 L=1
 nf=4}
-C {lab_pin.sym} 720.0 -30.0 0 1 {name=l5 lab=pr}
-C {lab_pin.sym} 680.0 0.0 0 0 {name=l6 lab=nr}
-C {lab_pin.sym} 720.0 30.0 0 1 {name=l7 lab=ns}
-C {lab_pin.sym} 720.0 0.0 0 1 {name=l8 lab=vss}
-T {four units: the 1:4 ratio sets I*RS = Vov/2} 640 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 0 0 0 {name=RS
+C {sky130_fd_pr/res_high_po.sym} 1300 -80 0 0 {name=RS
 W=1
 L=43}
-C {lab_pin.sym} 1400.0 -30.0 0 1 {name=l9 lab=ns}
-C {lab_pin.sym} 1400.0 30.0 0 1 {name=l10 lab=vss}
-C {lab_pin.sym} 1380.0 0.0 0 0 {name=l11 lab=vss}
-T {about 14.3 kohm with heads: I*RS = 67 mV gives 5 uA at tt with MN2's body effect} 1340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MP1
+C {sky130_fd_pr/pfet_01v8.sym} 1020 -460 0 1 {name=MP1
 W=6
 L=1
 nf=1}
-C {lab_pin.sym} 2120.0 30.0 0 1 {name=l12 lab=nr}
-C {lab_pin.sym} 2080.0 0.0 0 0 {name=l13 lab=pr}
-C {lab_pin.sym} 2120.0 -30.0 0 1 {name=l14 lab=vdd}
-C {lab_pin.sym} 2120.0 0.0 0 1 {name=l15 lab=vdd}
-T {PMOS unit mirroring MP2's current into MN1} 2040 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP2
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -460 0 0 {name=MP2
 W=6
 L=1
 nf=1}
-C {lab_pin.sym} 20.0 430.0 0 1 {name=l16 lab=pr}
-C {lab_pin.sym} -20.0 400.0 0 0 {name=l17 lab=pr}
-C {lab_pin.sym} 20.0 370.0 0 1 {name=l18 lab=vdd}
-C {lab_pin.sym} 20.0 400.0 0 1 {name=l19 lab=vdd}
-T {the PMOS unit itself: its gate, filtered, is vbp} -60 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=MFN
+C {sky130_fd_pr/nfet_01v8.sym} 2680 -160 0 0 {name=MFN
 W=0.42
 L=19}
-C {lab_pin.sym} 720.0 370.0 0 1 {name=l20 lab=nr}
-C {lab_pin.sym} 680.0 400.0 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 720.0 430.0 0 1 {name=l22 lab=vbn}
-C {lab_pin.sym} 720.0 400.0 0 1 {name=l23 lab=vss}
-T {triode, gate at vdd: about 500 kohm, tau 1 us with 2 pF} 640 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 400 0 0 {name=CFN
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -30 0 0 {name=CFN
 W=32
 L=32
 MF=1}
-C {lab_pin.sym} 1400.0 370.0 0 1 {name=l24 lab=vbn}
-C {lab_pin.sym} 1400.0 430.0 0 1 {name=l25 lab=vss}
-T {2 pF: tau about 1 us with MFN} 1340 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MFP
+C {sky130_fd_pr/nfet_01v8.sym} 2680 -400 0 0 {name=MFP
 W=0.42
 L=19}
-C {lab_pin.sym} 2120.0 370.0 0 1 {name=l26 lab=pr}
-C {lab_pin.sym} 2080.0 400.0 0 0 {name=l27 lab=vdd}
-C {lab_pin.sym} 2120.0 430.0 0 1 {name=l28 lab=vbp}
-C {lab_pin.sym} 2120.0 400.0 0 1 {name=l29 lab=vss}
-T {the same for vbp: about 500 kohm} 2040 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=CFP
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -420 2 1 {name=CFP
 W=32
 L=32
 MF=1}
-C {lab_pin.sym} 0.0 770.0 0 1 {name=l30 lab=vbp}
-C {lab_pin.sym} 0.0 830.0 0 1 {name=l31 lab=vdd}
-T {2 pF to vdd, the PMOS gates' own reference} -60 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 800 0 0 {name=MSW
+C {sky130_fd_pr/pfet_01v8.sym} 300 -460 0 0 {name=MSW
 W=0.42
 L=19}
-C {lab_pin.sym} 720.0 830.0 0 1 {name=l32 lab=su}
-C {lab_pin.sym} 680.0 800.0 0 0 {name=l33 lab=vss}
-C {lab_pin.sym} 720.0 770.0 0 1 {name=l34 lab=vdd}
-C {lab_pin.sym} 720.0 800.0 0 1 {name=l35 lab=vdd}
-T {weak pull-up, under 0.5 uA at ff_hot} 640 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=MSI
+C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=MSI
 W=2
 L=1}
-C {lab_pin.sym} 1420.0 770.0 0 1 {name=l36 lab=su}
-C {lab_pin.sym} 1380.0 800.0 0 0 {name=l37 lab=nr}
-C {lab_pin.sym} 1420.0 830.0 0 1 {name=l38 lab=vss}
-C {lab_pin.sym} 1420.0 800.0 0 1 {name=l39 lab=vss}
-T {sense: pulls su low at a fraction of the unit current} 1340 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 800 0 0 {name=MSU
+C {sky130_fd_pr/nfet_01v8.sym} 640 -200 0 0 {name=MSU
 W=1
 L=1}
-C {lab_pin.sym} 2120.0 770.0 0 1 {name=l40 lab=pr}
-C {lab_pin.sym} 2080.0 800.0 0 0 {name=l41 lab=su}
-C {lab_pin.sym} 2120.0 830.0 0 1 {name=l42 lab=vss}
-C {lab_pin.sym} 2120.0 800.0 0 1 {name=l43 lab=vss}
-T {kick: sinks current from the PMOS diode until the loop runs} 2040 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MP3
+C {sky130_fd_pr/pfet_01v8.sym} 1680 -460 0 0 {name=MP3
 W=6
 L=1
 nf=1}
-C {lab_pin.sym} 20.0 1230.0 0 1 {name=l44 lab=vbcn}
-C {lab_pin.sym} -20.0 1200.0 0 0 {name=l45 lab=pr}
-C {lab_pin.sym} 20.0 1170.0 0 1 {name=l46 lab=vdd}
-C {lab_pin.sym} 20.0 1200.0 0 1 {name=l47 lab=vdd}
-T {one PMOS unit: 5 uA into the NMOS cascode diode} -60 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1200 0 0 {name=MN3
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -200 0 0 {name=MN3
 W=2
 L=8
 nf=1}
-C {lab_pin.sym} 720.0 1170.0 0 1 {name=l48 lab=vbcn}
-C {lab_pin.sym} 680.0 1200.0 0 0 {name=l49 lab=vbcn}
-C {lab_pin.sym} 720.0 1230.0 0 1 {name=l50 lab=vss}
-C {lab_pin.sym} 720.0 1200.0 0 1 {name=l51 lab=vss}
-T {W/L one eighth of the unit: gate 0.25 V above vbn} 640 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=MN4
+C {sky130_fd_pr/nfet_01v8.sym} 1980 -200 0 0 {name=MN4
 W=2
 L=1
 nf=1}
-C {lab_pin.sym} 1420.0 1170.0 0 1 {name=l52 lab=vbcp}
-C {lab_pin.sym} 1380.0 1200.0 0 0 {name=l53 lab=nr}
-C {lab_pin.sym} 1420.0 1230.0 0 1 {name=l54 lab=vss}
-C {lab_pin.sym} 1420.0 1200.0 0 1 {name=l55 lab=vss}
-T {one NMOS unit: 5 uA out of the PMOS cascode diode} 1340 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1200 0 0 {name=MP4
+C {sky130_fd_pr/pfet_01v8.sym} 1980 -460 0 0 {name=MP4
 W=6
 L=4
 nf=1}
-C {lab_pin.sym} 2120.0 1230.0 0 1 {name=l56 lab=vbcp}
-C {lab_pin.sym} 2080.0 1200.0 0 0 {name=l57 lab=vbcp}
-C {lab_pin.sym} 2120.0 1170.0 0 1 {name=l58 lab=vdd}
-C {lab_pin.sym} 2120.0 1200.0 0 1 {name=l59 lab=vdd}
-T {W/L one quarter of the unit: gate about 0.25 V below vbp} 2040 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MP5
+C {sky130_fd_pr/pfet_01v8.sym} 2280 -160 0 0 {name=MP5
 W=0.42
 L=19}
-C {lab_pin.sym} 20.0 1630.0 0 1 {name=l60 lab=vgf}
-C {lab_pin.sym} -20.0 1600.0 0 0 {name=l61 lab=pr}
-C {lab_pin.sym} 20.0 1570.0 0 1 {name=l62 lab=ngf1}
-C {lab_pin.sym} 20.0 1600.0 0 1 {name=l63 lab=vdd}
-T {one of four in series: 0.42/76 in all gives about 10 nA} -60 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 1600 0 0 {name=MP6
+C {sky130_fd_pr/pfet_01v8.sym} 2280 -260 0 0 {name=MP6
 W=0.42
 L=19}
-C {lab_pin.sym} 720.0 1630.0 0 1 {name=l64 lab=ngf1}
-C {lab_pin.sym} 680.0 1600.0 0 0 {name=l65 lab=pr}
-C {lab_pin.sym} 720.0 1570.0 0 1 {name=l66 lab=ngf2}
-C {lab_pin.sym} 720.0 1600.0 0 1 {name=l67 lab=vdd}
-T {series: L stops near 20 um} 640 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1600 0 0 {name=MP7
+C {sky130_fd_pr/pfet_01v8.sym} 2280 -360 0 0 {name=MP7
 W=0.42
 L=19}
-C {lab_pin.sym} 1420.0 1630.0 0 1 {name=l68 lab=ngf2}
-C {lab_pin.sym} 1380.0 1600.0 0 0 {name=l69 lab=pr}
-C {lab_pin.sym} 1420.0 1570.0 0 1 {name=l70 lab=ngf3}
-C {lab_pin.sym} 1420.0 1600.0 0 1 {name=l71 lab=vdd}
-T {series: L stops near 20 um} 1340 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1600 0 0 {name=MP8
+C {sky130_fd_pr/pfet_01v8.sym} 2280 -460 0 0 {name=MP8
 W=0.42
 L=19}
-C {lab_pin.sym} 2120.0 1630.0 0 1 {name=l72 lab=ngf3}
-C {lab_pin.sym} 2080.0 1600.0 0 0 {name=l73 lab=pr}
-C {lab_pin.sym} 2120.0 1570.0 0 1 {name=l74 lab=vdd}
-C {lab_pin.sym} 2120.0 1600.0 0 1 {name=l75 lab=vdd}
-T {series: L stops near 20 um} 2040 1650 0 0 0.2 0.2 {}
+C {lab_pin.sym} 240 -460 0 0 {name=l1 lab=vss}
+C {lab_pin.sym} 240 -200 0 0 {name=l2 lab=nr}
+C {lab_pin.sym} 660 -280 0 1 {name=l3 lab=pr}
+C {lab_wire.sym} 440 -330 0 0 {name=l4 lab=su}
+C {lab_wire.sym} 1000 -380 0 0 {name=l5 lab=nr}
+C {lab_wire.sym} 1300 -400 0 0 {name=l6 lab=pr}
+C {lab_wire.sym} 1300 -140 0 0 {name=l7 lab=ns}
+C {lab_pin.sym} 1400 -200 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} 1620 -460 0 0 {name=l9 lab=pr}
+C {lab_pin.sym} 1920 -200 0 0 {name=l10 lab=nr}
+C {lab_pin.sym} 2200 -460 0 0 {name=l11 lab=pr}
+C {lab_wire.sym} 2300 -410 0 0 {name=l12 lab=ngf3}
+C {lab_wire.sym} 2300 -310 0 0 {name=l13 lab=ngf2}
+C {lab_wire.sym} 2300 -210 0 0 {name=l14 lab=ngf1}
+C {lab_pin.sym} 2620 -400 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 2700 -480 0 1 {name=l16 lab=pr}
+C {lab_pin.sym} 2800 -400 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 2620 -160 0 0 {name=l18 lab=vdd}
+C {lab_pin.sym} 2700 -240 0 1 {name=l19 lab=nr}
+C {lab_pin.sym} 2800 -160 0 1 {name=l20 lab=vss}
+N 40 -600 3000 -600 {lab=vdd}
+N 40 160 3000 160 {lab=vss}
+N 240 -460 280 -460 {lab=vss}
+N 320 -600 320 -490 {lab=vdd}
+N 320 -490 320 -460 {lab=vdd}
+N 320 -430 320 -330 {lab=su}
+N 320 -330 320 -230 {lab=su}
+N 240 -200 280 -200 {lab=nr}
+N 320 -200 320 -170 {lab=vss}
+N 320 -170 320 160 {lab=vss}
+N 320 -330 440 -330 {lab=su}
+N 440 -330 600 -330 {lab=su}
+N 600 -330 600 -200 {lab=su}
+N 600 -200 620 -200 {lab=su}
+N 660 -230 660 -280 {lab=pr}
+N 660 -200 660 -170 {lab=vss}
+N 660 -170 660 160 {lab=vss}
+N 1000 -600 1000 -490 {lab=vdd}
+N 1000 -490 1000 -460 {lab=vdd}
+N 1300 -600 1300 -490 {lab=vdd}
+N 1300 -490 1300 -460 {lab=vdd}
+N 1040 -460 1200 -460 {lab=pr}
+N 1200 -460 1260 -460 {lab=pr}
+N 1200 -460 1200 -360 {lab=pr}
+N 1200 -360 1300 -360 {lab=pr}
+N 1000 -430 1000 -380 {lab=nr}
+N 1000 -380 1000 -300 {lab=nr}
+N 1000 -300 1000 -230 {lab=nr}
+N 1300 -430 1300 -400 {lab=pr}
+N 1300 -400 1300 -360 {lab=pr}
+N 1300 -360 1300 -230 {lab=pr}
+N 1000 -200 1000 -170 {lab=vss}
+N 1000 -170 1000 160 {lab=vss}
+N 1300 -200 1400 -200 {lab=vss}
+N 1040 -200 1100 -200 {lab=nr}
+N 1100 -200 1260 -200 {lab=nr}
+N 1100 -200 1100 -300 {lab=nr}
+N 1000 -300 1100 -300 {lab=nr}
+N 1300 -170 1300 -140 {lab=ns}
+N 1300 -140 1300 -110 {lab=ns}
+N 1300 -50 1300 160 {lab=vss}
+N 1280 -80 1240 -80 {lab=vss}
+N 1240 -80 1240 160 {lab=vss}
+N 1620 -460 1660 -460 {lab=pr}
+N 1700 -600 1700 -490 {lab=vdd}
+N 1700 -490 1700 -460 {lab=vdd}
+N 1700 -430 1700 -360 {lab=vbcn}
+N 1700 -360 1700 -300 {lab=vbcn}
+N 1700 -300 1700 -230 {lab=vbcn}
+N 1700 -360 1780 -360 {lab=vbcn}
+N 1660 -200 1640 -200 {lab=vbcn}
+N 1640 -200 1640 -300 {lab=vbcn}
+N 1640 -300 1700 -300 {lab=vbcn}
+N 1700 -200 1700 -170 {lab=vss}
+N 1700 -170 1700 160 {lab=vss}
+N 2000 -600 2000 -490 {lab=vdd}
+N 2000 -490 2000 -460 {lab=vdd}
+N 1960 -460 1940 -460 {lab=vbcp}
+N 1940 -460 1940 -400 {lab=vbcp}
+N 1940 -400 2000 -400 {lab=vbcp}
+N 2000 -430 2000 -400 {lab=vbcp}
+N 2000 -400 2000 -320 {lab=vbcp}
+N 2000 -320 2000 -230 {lab=vbcp}
+N 2000 -320 2080 -320 {lab=vbcp}
+N 1920 -200 1960 -200 {lab=nr}
+N 2000 -200 2000 -170 {lab=vss}
+N 2000 -170 2000 160 {lab=vss}
+N 2200 -460 2240 -460 {lab=pr}
+N 2240 -460 2260 -460 {lab=pr}
+N 2240 -460 2240 -360 {lab=pr}
+N 2240 -360 2260 -360 {lab=pr}
+N 2240 -360 2240 -260 {lab=pr}
+N 2240 -260 2260 -260 {lab=pr}
+N 2240 -260 2240 -160 {lab=pr}
+N 2240 -160 2260 -160 {lab=pr}
+N 2300 -600 2300 -490 {lab=vdd}
+N 2300 -490 2300 -460 {lab=vdd}
+N 2300 -430 2300 -410 {lab=ngf3}
+N 2300 -410 2300 -390 {lab=ngf3}
+N 2300 -330 2300 -310 {lab=ngf2}
+N 2300 -310 2300 -290 {lab=ngf2}
+N 2300 -230 2300 -210 {lab=ngf1}
+N 2300 -210 2300 -190 {lab=ngf1}
+N 2300 -130 2300 -80 {lab=vgf}
+N 2300 -80 2500 -80 {lab=vgf}
+N 2300 -360 2420 -360 {lab=vdd}
+N 2300 -260 2420 -260 {lab=vdd}
+N 2300 -160 2420 -160 {lab=vdd}
+N 2420 -600 2420 -360 {lab=vdd}
+N 2420 -360 2420 -260 {lab=vdd}
+N 2420 -260 2420 -160 {lab=vdd}
+N 2620 -400 2660 -400 {lab=vdd}
+N 2700 -430 2700 -480 {lab=pr}
+N 2700 -400 2800 -400 {lab=vss}
+N 2700 -370 2700 -330 {lab=vbp}
+N 2700 -330 2900 -330 {lab=vbp}
+N 2900 -330 3000 -330 {lab=vbp}
+N 2900 -600 2900 -450 {lab=vdd}
+N 2900 -390 2900 -330 {lab=vbp}
+N 2620 -160 2660 -160 {lab=vdd}
+N 2700 -190 2700 -240 {lab=nr}
+N 2700 -160 2800 -160 {lab=vss}
+N 2700 -130 2700 -90 {lab=vbn}
+N 2700 -90 2900 -90 {lab=vbn}
+N 2900 -90 3000 -90 {lab=vbn}
+N 2900 -90 2900 -60 {lab=vbn}
+N 2900 0 2900 160 {lab=vss}
+T {MSW: weak pull-up,
+under 0.5 uA at ff_hot} 420 -500 0 0 0.2 0.2 {}
+T {MSI: sense: pulls su
+low at a fraction of
+the unit current} 430 -250 0 0 0.2 0.2 {}
+T {MSU: kick: sinks
+current from the PMOS
+diode until the loop
+runs} 770 -250 0 0 0.2 0.2 {}
+T {Start-up: with no current nr sits at 0,
+MSI leaves su high and MSU pulls pr down;
+once nr rises past a threshold MSI pulls
+su low and MSU is off.} 340 -10 0 0 0.2 0.2 {}
+T {MP1: PMOS unit mirroring
+MP2's current into MN1} 770 -500 0 0 0.2 0.2 {}
+T {MN1: the NMOS unit itself:
+its gate, filtered, is vbn} 770 -130 0 0 0.2 0.2 {}
+T {MP2: the PMOS unit itself:
+its gate, filtered, is vbp} 1410 -500 0 0 0.2 0.2 {}
+T {MN2: four units: the 1:4
+ratio sets I*RS = Vov/2} 1420 -260 0 0 0.2 0.2 {}
+T {RS: about 14.3 kohm with
+heads: I*RS = 67 mV gives
+5 uA at tt with MN2's
+body effect} 1420 -110 0 0 0.2 0.2 {}
+T {The multiplier: MN1 and MN2 at 1:4; RS sets
+Vgs1 - Vgs2 = I*RS, so I = 5 uA with Vov near
+0.14 V. nr and pr are the unit diodes' gates;
+vbn and vbp are the same voltages after a
+low-pass filter.} 720 10 0 0 0.2 0.2 {}
+T {MP3: one PMOS unit:
+5 uA into the NMOS
+cascode diode} 1810 -500 0 0 0.2 0.2 {}
+T {MN3: W/L one eighth of
+the unit: gate 0.25 V
+above vbn} 1720 -120 0 0 0.2 0.2 {}
+T {MP4: W/L one quarter of
+the unit: gate about
+0.25 V below vbp} 2020 -420 0 0 0.2 0.2 {}
+T {MN4: one NMOS unit: 5 uA
+out of the PMOS cascode
+diode} 2020 -130 0 0 0.2 0.2 {}
+T {Cascode gates: 5 uA from each mirror into a
+diode eight (NMOS) or four (PMOS) times
+longer than the unit, which sits about
+0.25 V beyond the unit's gate.} 1720 10 0 0 0.2 0.2 {}
+T {MP5: one of four in series at the unit's gate:
+0.42/76 in all gives about 10 nA;
+MP6, MP7, MP8: series, L stops near 20 um,
+the longest the models take} 2440 -520 0 0 0.2 0.2 {}
+T {MFP: the same for
+vbp: about 500 kohm} 2740 -520 0 0 0.2 0.2 {}
+T {CFP: 2 pF to vdd, the
+PMOS gates' own reference} 3010 -450 0 0 0.2 0.2 {}
+T {MFN: triode, gate at vdd:
+about 500 kohm, tau 1 us
+with 2 pF} 2740 -280 0 0 0.2 0.2 {}
+T {CFN: 2 pF: tau about
+1 us with MFN} 3010 -40 0 0 0.2 0.2 {}
+T {Output filters: the unit diodes' noise (flicker above all: they are 2 and 6 um^2) would reach
+every mirror, and through the output buffer's sink the channel's output, where nothing shapes it
+(about 140 e- without them). A long NMOS in triode (about 500 kohm) and 2 pF of MIM put the
+corner near 160 kHz, far under the output buffer's band, while the lines still settle within a
+few us of power-up. No DC current flows: the lines drive gates only.} 2030 30 0 0 0.2 0.2 {}

@@ -4,28 +4,39 @@ K {}
 V {}
 S {}
 E {}
-T {buffer: nfet_01v8_lvt source follower with an nfet_01v8 current-sink load, 20 uA} 0 -200 0 0 0.5 0.5 {}
-T {Drafted by tools/mksch.tcl from buffer.cell; edit that file, then run make.} 0 -160 0 0 0.3 0.3 {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=in}
-C {opin.sym} -400 40 0 0 {name=p2 lab=out}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=vbn}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1
+T {buffer: nfet_01v8_lvt source follower with an nfet_01v8 current-sink load, 20 uA} 0 -400 0 0 0.4 0.4 {}
+T {Drives the comparator's input capacitor (about 0.5 pF) and the pad or bench load (1 pF).
+M1's body is tied to its source (a p-well over deep n-well): no body effect, gain gm/(gm + gds).
+The input idles at vbl = 0.70 V, so the idle output is 0.70 V - Vgs. 20 uA, not more: the sink
+sits near its knee at the idle output, and more current there lowers the output and makes the
+gain rise with the pulse (+0.19 % at 500 mV with 40 uA, 0.05 % here).} 0 -350 0 0 0.25 0.25 {}
+C {ipin.sym} 120 -60 0 0 {name=p1 lab=in}
+C {opin.sym} 560 20 0 0 {name=p2 lab=out}
+C {ipin.sym} 120 100 0 0 {name=p3 lab=vbn}
+C {iopin.sym} 40 -180 0 1 {name=p4 lab=vdd}
+C {iopin.sym} 40 220 0 1 {name=p5 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 -60 0 0 {name=M1
 W=160
 L=0.5
 nf=16}
-C {lab_pin.sym} 20.0 -30.0 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -20.0 0.0 0 0 {name=l2 lab=in}
-C {lab_pin.sym} 20.0 30.0 0 1 {name=l3 lab=out}
-C {lab_pin.sym} 20.0 0.0 0 1 {name=l4 lab=out}
-T {deep weak inversion at 20 uA: Vgs 0.43 to 0.49 V, idle output 0.21 V or more at ss_cold; gm about 0.6 mS, 60 MHz into 1.5 pF} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8.sym} 280 100 0 0 {name=M2
 W=8
 L=1
 nf=1}
-C {lab_pin.sym} 720.0 -30.0 0 1 {name=l5 lab=out}
-C {lab_pin.sym} 680.0 0.0 0 0 {name=l6 lab=vbn}
-C {lab_pin.sym} 720.0 30.0 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 720.0 0.0 0 1 {name=l8 lab=vss}
-T {4 vbn units: 20 uA at the unit's Vdsat (0.12 V at ss_cold, 0.16 V at ff_hot); slews 13 V/us down into 1.5 pF} 640 50 0 0 0.2 0.2 {}
+N 40 -180 600 -180 {lab=vdd}
+N 40 220 600 220 {lab=vss}
+N 120 -60 260 -60 {lab=in}
+N 300 -180 300 -90 {lab=vdd}
+N 300 -60 300 -30 {lab=out}
+N 300 -30 300 20 {lab=out}
+N 300 20 300 70 {lab=out}
+N 300 20 560 20 {lab=out}
+N 120 100 260 100 {lab=vbn}
+N 300 100 300 130 {lab=vss}
+N 300 130 300 220 {lab=vss}
+T {M1: deep weak inversion at 20 uA: Vgs 0.43 to
+0.49 V, idle output 0.21 V or more at ss_cold;
+gm about 0.6 mS, 60 MHz into 1.5 pF} 380 -120 0 0 0.2 0.2 {}
+T {M2: 4 vbn units, 20 uA at the unit's Vdsat
+(0.12 V at ss_cold, 0.16 V at ff_hot);
+slews 13 V/us down into 1.5 pF} 380 80 0 0 0.2 0.2 {}

@@ -4,93 +4,140 @@ K {}
 V {}
 S {}
 E {}
-T {csa_core: PMOS input pair, Cf = Cinj = 100 fF (2 x 50 fF MIM units each), continuous reset MF with its replica, power-up switch} 0 -200 0 0 0.5 0.5 {}
-T {Drafted by tools/mksch.tcl from csa_core.cell; edit that file, then run make.} 0 -160 0 0 0.3 0.3 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=in}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=out}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=vref}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=vcal_sw}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=vgf}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=prst}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=tail}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=fold_p}
-C {iopin.sym} -400 320 0 0 {name=p9 lab=fold_n}
-C {iopin.sym} -400 360 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -400 400 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
+T {csa_core: PMOS input pair, Cf = Cinj = 100 fF (2 x 50 fF MIM units each), continuous reset MF with its replica, power-up switch} 0 -880 0 0 0.4 0.4 {}
+T {The charge-sensitive amplifier's input and feedback network, the part that is drawn. M1 and M2 take their 40 uA from tail
+(csa_amp's MT) and return it to csa_amp's folding sinks on fold_p and fold_n; out is csa_amp's high-impedance node hiz.
+Cf (CF1, CF2) has its bottom plate on out (driven), Cinj (CI1, CI2) on vcal_sw: the same 50 fF units, so the gain 1/Cf
+and the test charge Cinj x step are ratio-matched. MF, biased by its diode-connected replica MFR, is the continuous
+reset; MRST discharges Cf at power-up. Keep in short and away from out and vcal_sw.} 0 -830 0 0 0.25 0.25 {}
+C {iopin.sym} 40 0 0 1 {name=p1 lab=in}
+C {iopin.sym} 1440 -500 0 0 {name=p2 lab=out}
+C {ipin.sym} 1080 0 0 1 {name=p3 lab=vref}
+C {ipin.sym} 40 -100 0 0 {name=p4 lab=vcal_sw}
+C {iopin.sym} 40 -410 0 1 {name=p5 lab=vgf}
+C {ipin.sym} 1200 -410 0 0 {name=p6 lab=prst}
+C {iopin.sym} 800 -100 0 0 {name=p7 lab=tail}
+C {iopin.sym} 500 100 0 1 {name=p8 lab=fold_p}
+C {iopin.sym} 1020 100 0 0 {name=p9 lab=fold_n}
+C {iopin.sym} 40 -700 0 1 {name=p10 lab=vdd}
+C {iopin.sym} 40 240 0 1 {name=p11 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 560 0 0 0 {name=M1
 W=120
 L=0.5
 nf=12}
-C {lab_pin.sym} 20.0 30.0 0 1 {name=l1 lab=fold_p}
-C {lab_pin.sym} -20.0 0.0 0 0 {name=l2 lab=in}
-C {lab_pin.sym} 20.0 -30.0 0 1 {name=l3 lab=tail}
-C {lab_pin.sym} 20.0 0.0 0 1 {name=l4 lab=vdd}
-T {20 uA: gm 310 to 410 uS over corners (>= 250 uS at 85 C), moderate inversion; 60 um2 gate: pair 1/f bound within 60 e-; Cgg 0.23 pF adds to Ctot} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 1 {name=M2
 W=120
 L=0.5
 nf=12}
-C {lab_pin.sym} 720.0 30.0 0 1 {name=l5 lab=fold_n}
-C {lab_pin.sym} 680.0 0.0 0 0 {name=l6 lab=vref}
-C {lab_pin.sym} 720.0 -30.0 0 1 {name=l7 lab=tail}
-C {lab_pin.sym} 720.0 0.0 0 1 {name=l8 lab=vdd}
-T {M1's twin on vref: equal gm and equal 1/f area} 640 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=CF1
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -410 2 1 {name=CF1
 W=4.85
 L=4.85
 MF=1
 model=cap_mim_m3_1}
-C {lab_pin.sym} 1400.0 -30.0 0 1 {name=l9 lab=in}
-C {lab_pin.sym} 1400.0 30.0 0 1 {name=l10 lab=out}
-T {50.0 fF unit at tt by a one-device .ac run of the kit model (benches/mim_unit.sp); Cf = two units = 100 fF: 10 mV/fC} 1340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=CF2
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1020 -410 2 1 {name=CF2
 W=4.85
 L=4.85
 MF=1
 model=cap_mim_m3_1}
-C {lab_pin.sym} 2100.0 -30.0 0 1 {name=l11 lab=in}
-C {lab_pin.sym} 2100.0 30.0 0 1 {name=l12 lab=out}
-T {second 50 fF unit of Cf} 2040 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CI1
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 -170 0 1 {name=CI1
 W=4.85
 L=4.85
 MF=1
 model=cap_mim_m3_1}
-C {lab_pin.sym} 0.0 370.0 0 1 {name=l13 lab=in}
-C {lab_pin.sym} 0.0 430.0 0 1 {name=l14 lab=vcal_sw}
-T {50 fF unit of Cinj, same shape as Cf's: 40 fC = 100 fF x 400 mV} -60 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 400 0 0 {name=CI2
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -170 0 0 {name=CI2
 W=4.85
 L=4.85
 MF=1
 model=cap_mim_m3_1}
-C {lab_pin.sym} 700.0 370.0 0 1 {name=l15 lab=in}
-C {lab_pin.sym} 700.0 430.0 0 1 {name=l16 lab=vcal_sw}
-T {second 50 fF unit of Cinj} 640 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=MF
+C {sky130_fd_pr/nfet_01v8.sym} 520 -410 0 0 {name=MF
 W=0.42
 L=1
 nf=1}
-C {lab_pin.sym} 1420.0 370.0 0 1 {name=l17 lab=out}
-C {lab_pin.sym} 1380.0 400.0 0 0 {name=l18 lab=vgf}
-C {lab_pin.sym} 1420.0 430.0 0 1 {name=l19 lab=in}
-C {lab_pin.sym} 1420.0 400.0 0 1 {name=l20 lab=vss}
-T {W/L = 0.42, 1/100 of MFR: I0 200 pA at tt; the undershoot after a pulse grows with I0 less the leakage; L = 1 keeps MFR small} 1340 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=MFR
+C {sky130_fd_pr/nfet_01v8.sym} 220 -380 0 0 {name=MFR
 W=42
 L=1
 nf=4}
-C {lab_pin.sym} 2120.0 370.0 0 1 {name=l21 lab=vgf}
-C {lab_pin.sym} 2080.0 400.0 0 0 {name=l22 lab=vgf}
-C {lab_pin.sym} 2120.0 430.0 0 1 {name=l23 lab=vref}
-C {lab_pin.sym} 2120.0 400.0 0 1 {name=l24 lab=vss}
-T {W/L = 42, 100 x MF: converts the bias current (14 to 33 nA over corners) into MF's gate voltage, so I0 is 135 to 330 pA, above the 100 pA leakage; same L and source node as MF, so I0 tracks; its 0.36 pF gate charges within about 25 us of power-up} 2040 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MRST
+C {sky130_fd_pr/nfet_01v8.sym} 1280 -410 0 0 {name=MRST
 W=0.42
 L=0.15
 nf=1}
-C {lab_pin.sym} 20.0 770.0 0 1 {name=l25 lab=out}
-C {lab_pin.sym} -20.0 800.0 0 0 {name=l26 lab=prst}
-C {lab_pin.sym} 20.0 830.0 0 1 {name=l27 lab=in}
-C {lab_pin.sym} 20.0 800.0 0 1 {name=l28 lab=vss}
-T {minimum device: discharges Cf at power-up; off it sees Vgs = -0.35 V, so it leaks nothing} -60 850 0 0 0.2 0.2 {}
+C {lab_wire.sym} 760 0 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 640 -410 0 1 {name=l2 lab=vss}
+C {lab_pin.sym} 1400 -410 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 340 -380 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} 240 -320 0 1 {name=l5 lab=vref}
+N 40 0 480 0 {lab=in}
+N 480 0 540 0 {lab=in}
+N 480 -320 480 -240 {lab=in}
+N 480 -240 480 0 {lab=in}
+N 480 -320 540 -320 {lab=in}
+N 540 -320 780 -320 {lab=in}
+N 780 -320 1020 -320 {lab=in}
+N 1020 -320 1300 -320 {lab=in}
+N 540 -500 780 -500 {lab=out}
+N 780 -500 1020 -500 {lab=out}
+N 1020 -500 1300 -500 {lab=out}
+N 1300 -500 1440 -500 {lab=out}
+N 540 -500 540 -440 {lab=out}
+N 540 -380 540 -320 {lab=in}
+N 780 -500 780 -440 {lab=out}
+N 780 -380 780 -320 {lab=in}
+N 1020 -500 1020 -440 {lab=out}
+N 1020 -380 1020 -320 {lab=in}
+N 1300 -500 1300 -440 {lab=out}
+N 1300 -380 1300 -320 {lab=in}
+N 540 -410 640 -410 {lab=vss}
+N 1300 -410 1400 -410 {lab=vss}
+N 1200 -410 1260 -410 {lab=prst}
+N 40 -410 180 -410 {lab=vgf}
+N 180 -410 240 -410 {lab=vgf}
+N 240 -410 500 -410 {lab=vgf}
+N 180 -410 180 -380 {lab=vgf}
+N 180 -380 200 -380 {lab=vgf}
+N 240 -380 340 -380 {lab=vss}
+N 240 -350 240 -320 {lab=vref}
+N 140 -240 360 -240 {lab=in}
+N 360 -240 480 -240 {lab=in}
+N 140 -240 140 -200 {lab=in}
+N 360 -240 360 -200 {lab=in}
+N 40 -100 140 -100 {lab=vcal_sw}
+N 140 -100 360 -100 {lab=vcal_sw}
+N 140 -140 140 -100 {lab=vcal_sw}
+N 360 -140 360 -100 {lab=vcal_sw}
+N 580 -30 580 -60 {lab=tail}
+N 580 -60 760 -60 {lab=tail}
+N 760 -60 940 -60 {lab=tail}
+N 940 -60 940 -30 {lab=tail}
+N 760 -60 760 -100 {lab=tail}
+N 760 -100 800 -100 {lab=tail}
+N 580 0 760 0 {lab=vdd}
+N 760 0 940 0 {lab=vdd}
+N 980 0 1080 0 {lab=vref}
+N 580 30 580 100 {lab=fold_p}
+N 500 100 580 100 {lab=fold_p}
+N 940 30 940 100 {lab=fold_n}
+N 940 100 1020 100 {lab=fold_n}
+T {MF: W/L = 0.42, 1/100 of MFR: I0 200 pA
+at tt; the undershoot after a pulse grows
+with I0 less the leakage; L = 1 keeps MFR
+small} 440 -630 0 0 0.2 0.2 {}
+T {CF1: 50.0 fF unit at tt by a one-device
+.ac run of the kit model; Cf = two units
+= 100 fF: 10 mV/fC} 700 -630 0 0 0.2 0.2 {}
+T {CF2: second 50 fF unit of Cf} 960 -630 0 0 0.2 0.2 {}
+T {MRST: minimum device: discharges Cf at
+power-up; off it sees Vgs = -0.35 V,
+so it leaks nothing} 1180 -630 0 0 0.2 0.2 {}
+T {MFR: W/L = 42, 100 x MF: turns the bias
+current (14 to 33 nA over corners) into
+MF's gate voltage, so I0 is 135 to 330 pA,
+above the 100 pA leakage; same L and source
+node as MF, so I0 tracks; its 0.36 pF gate
+charges within about 25 us of power-up} 20 -630 0 0 0.2 0.2 {}
+T {CI1, CI2: 50 fF units of Cinj, the same
+shape as Cf's: 40 fC = 100 fF x 400 mV} 40 -70 0 0 0.2 0.2 {}
+T {M1: 20 uA: gm 310 to 410 uS over corners (>= 250 uS
+at 85 C), moderate inversion; 60 um2 gate: the pair's
+1/f bound within 60 e-; Cgg 0.23 pF adds to Ctot} 380 150 0 0 0.2 0.2 {}
+T {M2: M1's twin on vref: equal gm
+and equal 1/f area} 860 150 0 0 0.2 0.2 {}

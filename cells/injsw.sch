@@ -4,51 +4,80 @@ K {}
 V {}
 S {}
 E {}
-T {injsw: NMOS 2:1 mux: fast edge onto vcal_lo when inj is high, slow but stiff return to vcal_hi} 0 -200 0 0 0.5 0.5 {}
-T {Drafted by tools/mksch.tcl from injsw.cell; edit that file, then run make.} 0 -160 0 0 0.3 0.3 {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=vcal_hi}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=vcal_lo}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=inj}
-C {opin.sym} -400 120 0 0 {name=p4 lab=vcal_sw}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MLN
+T {injsw: NMOS 2:1 mux: fast edge onto vcal_lo when inj is high, slow but stiff return to vcal_hi} 0 -520 0 0 0.4 0.4 {}
+T {vcal_sw drives the injection capacitor and the comparator's threshold capacitor. inj high selects vcal_lo through
+a strong gate (the fast falling edge that injects the test charge). inj low returns vcal_sw to vcal_hi through a strong
+NMOS whose gate hg rises slowly (MGP starved into the gate capacitor MGC), so the cancel step rises over about 1 us and
+the shaper's negative pulse stays small (design review F5); in idle vcal_sw is held stiffly at vcal_hi, since the
+comparator's auto-zero switch kicks it through Cc' and a weak return path would inject that kick into the CSA.
+The levels sit low in the supply (vcal_hi 0.6 V, vcal_lo 0.1 to 0.6 V), where an NMOS switch is strong at every
+corner: at 1.0 V both an NMOS and a PMOS are nearly off at ss_cold, and vcal_sw would float.} 0 -470 0 0 0.25 0.25 {}
+C {ipin.sym} 720 60 0 0 {name=p1 lab=vcal_hi}
+C {ipin.sym} 720 120 0 0 {name=p2 lab=vcal_lo}
+C {ipin.sym} 40 -70 0 0 {name=p3 lab=inj}
+C {opin.sym} 1360 -230 0 0 {name=p4 lab=vcal_sw}
+C {iopin.sym} 40 -300 0 1 {name=p5 lab=vdd}
+C {iopin.sym} 40 200 0 1 {name=p6 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 -140 0 1 {name=MLN
 W=2
 L=0.5}
-C {lab_pin.sym} 20.0 -30.0 0 1 {name=l1 lab=vcal_sw}
-C {lab_pin.sym} -20.0 0.0 0 0 {name=l2 lab=inj}
-C {lab_pin.sym} 20.0 30.0 0 1 {name=l3 lab=vcal_lo}
-C {lab_pin.sym} 20.0 0.0 0 1 {name=l4 lab=vss}
-T {about 2 kohm on: settles 0.6 pF in 10 ns; L = 0.5 um cuts its off leakage at 85 C} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MGP
+C {sky130_fd_pr/pfet_01v8.sym} 180 -180 0 0 {name=MGP
 W=0.42
 L=8}
-C {lab_pin.sym} 720.0 30.0 0 1 {name=l5 lab=hg}
-C {lab_pin.sym} 680.0 0.0 0 0 {name=l6 lab=inj}
-C {lab_pin.sym} 720.0 -30.0 0 1 {name=l7 lab=vdd}
-C {lab_pin.sym} 720.0 0.0 0 1 {name=l8 lab=vdd}
-T {starved pull-up: about 3 uA into 1.3 pF, hg crosses vcal_hi + Vt in about 1 us} 640 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MGN
+C {sky130_fd_pr/nfet_01v8.sym} 180 40 0 0 {name=MGN
 W=1
 L=0.15}
-C {lab_pin.sym} 1420.0 -30.0 0 1 {name=l9 lab=hg}
-C {lab_pin.sym} 1380.0 0.0 0 0 {name=l10 lab=inj}
-C {lab_pin.sym} 1420.0 30.0 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 1420.0 0.0 0 1 {name=l12 lab=vss}
-T {fast pull-down: opens the return path within a few ns of inj} 1340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MGC
+C {sky130_fd_pr/nfet_01v8.sym} 560 -20 1 0 {name=MGC
 W=10
 L=10}
-C {lab_pin.sym} 2120.0 -30.0 0 1 {name=l13 lab=vss}
-C {lab_pin.sym} 2080.0 0.0 0 0 {name=l14 lab=hg}
-C {lab_pin.sym} 2120.0 30.0 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 2120.0 0.0 0 1 {name=l16 lab=vss}
-T {gate capacitor, about 1 pF in inversion, sets the return ramp} 2040 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MHN
+C {sky130_fd_pr/nfet_01v8.sym} 780 -140 0 0 {name=MHN
 W=4
 L=0.5}
-C {lab_pin.sym} 20.0 370.0 0 1 {name=l17 lab=vcal_sw}
-C {lab_pin.sym} -20.0 400.0 0 0 {name=l18 lab=hg}
-C {lab_pin.sym} 20.0 430.0 0 1 {name=l19 lab=vcal_hi}
-C {lab_pin.sym} 20.0 400.0 0 1 {name=l20 lab=vss}
-T {about 1.5 kohm at vcal_hi = 0.6 V with its gate at vdd, even at ss_cold: the comparator's kick settles in ns} -60 450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1180 -140 0 1 {name=l1 lab=inj}
+C {lab_wire.sym} 960 -140 0 0 {name=l2 lab=vss}
+C {lab_wire.sym} 420 -70 0 0 {name=l3 lab=hg}
+N 40 -300 1400 -300 {lab=vdd}
+N 40 200 1400 200 {lab=vss}
+N 40 -70 120 -70 {lab=inj}
+N 120 -180 120 -70 {lab=inj}
+N 120 -70 120 40 {lab=inj}
+N 120 -180 160 -180 {lab=inj}
+N 120 40 160 40 {lab=inj}
+N 200 -300 200 -210 {lab=vdd}
+N 200 -210 200 -180 {lab=vdd}
+N 200 -150 200 -70 {lab=hg}
+N 200 -70 200 10 {lab=hg}
+N 200 40 200 70 {lab=vss}
+N 200 70 200 200 {lab=vss}
+N 200 -70 420 -70 {lab=hg}
+N 420 -70 560 -70 {lab=hg}
+N 560 -70 740 -70 {lab=hg}
+N 560 -70 560 -40 {lab=hg}
+N 530 0 560 0 {lab=vss}
+N 560 0 590 0 {lab=vss}
+N 560 0 560 200 {lab=vss}
+N 740 -70 740 -140 {lab=hg}
+N 740 -140 760 -140 {lab=hg}
+N 800 -170 800 -230 {lab=vcal_sw}
+N 800 -230 1100 -230 {lab=vcal_sw}
+N 1100 -230 1360 -230 {lab=vcal_sw}
+N 1100 -170 1100 -230 {lab=vcal_sw}
+N 800 -140 960 -140 {lab=vss}
+N 960 -140 1100 -140 {lab=vss}
+N 1140 -140 1180 -140 {lab=inj}
+N 800 -110 800 60 {lab=vcal_hi}
+N 720 60 800 60 {lab=vcal_hi}
+N 1100 -110 1100 120 {lab=vcal_lo}
+N 720 120 1100 120 {lab=vcal_lo}
+T {MGP: starved pull-up, about 3 uA into
+1.3 pF: hg crosses vcal_hi + Vt in about 1 us} 300 -250 0 0 0.2 0.2 {}
+T {MGN: fast pull-down: opens the return
+path within a few ns of inj} 300 60 0 0 0.2 0.2 {}
+T {MGC: gate capacitor, about 1 pF in
+inversion; sets the return ramp} 330 -50 0 0 0.2 0.2 {}
+T {MHN: about 1.5 kohm at vcal_hi = 0.6 V
+with its gate at vdd, even at ss_cold:
+the comparator's kick settles in ns} 820 -60 0 0 0.2 0.2 {}
+T {MLN: about 2 kohm on: settles 0.6 pF
+in 10 ns; L = 0.5 um cuts its off
+leakage at 85 C} 1140 -60 0 0 0.2 0.2 {}
