@@ -4,106 +4,211 @@ K {}
 V {}
 S {}
 E {}
-T {shaper_amp: two-stage Miller op-amp: lvt PMOS pair, NMOS common-source output, 110 uA} 0 -200 0 0 0.5 0.5 {}
-T {Drafted by tools/mksch.tcl from shaper_amp.cell; edit that file, then run make.} 0 -160 0 0 0.3 0.3 {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=inp}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=inn}
-C {opin.sym} -400 80 0 0 {name=p3 lab=out}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=vbn}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1
-W=4
-L=1
-nf=1}
-C {lab_pin.sym} 20.0 -30.0 0 1 {name=l1 lab=pb}
-C {lab_pin.sym} -20.0 0.0 0 0 {name=l2 lab=vbn}
-C {lab_pin.sym} 20.0 30.0 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 20.0 0.0 0 1 {name=l4 lab=vss}
-T {two vbn units: 10 uA into the PMOS diode} -60 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MB2
+T {shaper_amp: the shaper's two-stage Miller op-amp, 110 uA} -200 -1010 0 0 0.5 0.5 {}
+T {Used non-inverting with the trim ladder, K = 4.3 to 5.8: its feedback factor, 0.17 to 0.23, sets the compensation.
+First stage: pfet_01v8_lvt pair, bodies on the tail, NMOS mirror load; the lvt pair holds vbl = 0.70 V +- 50 mV
+inside the input range at ss_cold, 1.7 V. Second stage: nfet_01v8 common source with a low-Vdsat pfet_01v8 load,
+so out reaches 1.52 V at 1.7 V and pulls down to 0.05 V on the cancel pulse. CC with RZ larger than 1/gm6
+puts the zero in the left half-plane. Bias: 10 uA from vbn into a PMOS diode; tail 40 uA, output 60 uA.} -200 -950 0 0 0.25 0.25 {}
+C {ipin.sym} 680 -420 0 1 {name=p1 lab=inp}
+C {ipin.sym} 160 -420 0 0 {name=p2 lab=inn}
+C {opin.sym} 1320 -380 0 0 {name=p3 lab=out}
+C {ipin.sym} -200 -160 0 0 {name=p4 lab=vbn}
+C {iopin.sym} -200 -700 0 1 {name=p5 lab=vdd}
+C {iopin.sym} -200 -40 0 1 {name=p6 lab=vss}
+N -200 -700 -20 -700 {lab=vdd}
+N -20 -700 420 -700 {lab=vdd}
+N 420 -700 1220 -700 {lab=vdd}
+N -200 -40 -20 -40 {lab=vss}
+N -20 -40 280 -40 {lab=vss}
+N 280 -40 560 -40 {lab=vss}
+N 560 -40 1220 -40 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 1 {name=MB2
 W=50
 L=1
-nf=5}
-C {lab_pin.sym} 720.0 30.0 0 1 {name=l5 lab=pb}
-C {lab_pin.sym} 680.0 0.0 0 0 {name=l6 lab=pb}
-C {lab_pin.sym} 720.0 -30.0 0 1 {name=l7 lab=vdd}
-C {lab_pin.sym} 720.0 0.0 0 1 {name=l8 lab=vdd}
-T {PMOS diode, 10 uA at W/L 50: Vdsat under 0.1 V for the mirrors below} 640 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M5
+nf=5
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+T {PMOS diode, 10 uA at W/L 50:
+Vdsat under 0.1 V over the corners
+for the mirrors it feeds} -200 -810 0 0 0.25 0.25 {}
+N -20 -630 -20 -700 {lab=vdd}
+N -20 -600 -110 -600 {lab=vdd}
+C {lab_pin.sym} -110 -600 0 0 {name=l1 lab=vdd}
+N 20 -600 80 -600 {lab=pb}
+N 80 -600 380 -600 {lab=pb}
+C {lab_wire.sym} 240 -600 0 0 {name=l2 lab=pb}
+N -20 -570 -20 -540 {lab=pb}
+N -20 -540 80 -540 {lab=pb}
+N 80 -540 80 -600 {lab=pb}
+N -20 -540 -20 -190 {lab=pb}
+C {sky130_fd_pr/nfet_01v8.sym} -40 -160 0 0 {name=MB1
+W=4
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+T {two vbn units: 10 uA
+into the PMOS diode} -200 -20 0 0 0.25 0.25 {}
+N -200 -160 -60 -160 {lab=vbn}
+N -20 -130 -20 -40 {lab=vss}
+N -20 -160 70 -160 {lab=vss}
+C {lab_pin.sym} 70 -160 0 1 {name=l3 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=M5
 W=200
 L=1
-nf=20}
-C {lab_pin.sym} 1420.0 30.0 0 1 {name=l9 lab=tail}
-C {lab_pin.sym} 1380.0 0.0 0 0 {name=l10 lab=pb}
-C {lab_pin.sym} 1420.0 -30.0 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} 1420.0 0.0 0 1 {name=l12 lab=vdd}
-T {tail 40 uA (4 x MB2); Vdsat 0.09 V: at ss_cold, 1.7 V it keeps 0.27 V with the inputs at vbl} 1340 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=M1
+nf=20
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+T {tail 40 uA (4 x MB2); Vdsat 0.09 V:
+it keeps 0.27 V at ss_cold, 1.7 V
+with the inputs at vbl} 300 -810 0 0 0.25 0.25 {}
+N 420 -630 420 -700 {lab=vdd}
+N 420 -600 510 -600 {lab=vdd}
+C {lab_pin.sym} 510 -600 0 1 {name=l4 lab=vdd}
+N 420 -570 420 -480 {lab=tail}
+N 280 -480 380 -480 {lab=tail}
+N 380 -480 420 -480 {lab=tail}
+N 420 -480 460 -480 {lab=tail}
+N 460 -480 560 -480 {lab=tail}
+C {lab_wire.sym} 340 -480 0 0 {name=l5 lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -420 0 0 {name=M2
 W=40
 L=1
-nf=4}
-C {lab_pin.sym} 2120.0 30.0 0 1 {name=l13 lab=x}
-C {lab_pin.sym} 2080.0 0.0 0 0 {name=l14 lab=inp}
-C {lab_pin.sym} 2120.0 -30.0 0 1 {name=l15 lab=tail}
-C {lab_pin.sym} 2120.0 0.0 0 1 {name=l16 lab=tail}
-T {lvt pair at 20 uA: gm 0.24 mS; |Vgs| 0.48 to 0.73 V keeps the tail in saturation at vbl + 50 mV, ss_cold; L=1 for gain (gds 4 uS)} 2040 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M2
+nf=4
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {matches M1; its gate capacitance
+at inn (about 0.1 pF) and the
+ladder's tap resistance make
+a pole near 40 MHz} 20 -380 0 0 0.25 0.25 {}
+N 160 -420 240 -420 {lab=inn}
+N 280 -450 280 -480 {lab=tail}
+N 280 -420 380 -420 {lab=tail}
+N 380 -420 380 -480 {lab=tail}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -420 0 1 {name=M1
 W=40
 L=1
-nf=4}
-C {lab_pin.sym} 20.0 430.0 0 1 {name=l17 lab=d}
-C {lab_pin.sym} -20.0 400.0 0 0 {name=l18 lab=inn}
-C {lab_pin.sym} 20.0 370.0 0 1 {name=l19 lab=tail}
-C {lab_pin.sym} 20.0 400.0 0 1 {name=l20 lab=tail}
-T {matches M1; its gate capacitance at inn (about 0.1 pF) and the ladder's tap resistance make a pole near 40 MHz} -60 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=M3
+nf=4
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+T {lvt pair at 20 uA: gm 0.24 mS; |Vgs| 0.48 to 0.73 V
+keeps the tail saturated at vbl + 50 mV, ss_cold;
+L = 1 for gain (gds 4 uS)} 620 -560 0 0 0.25 0.25 {}
+N 600 -420 680 -420 {lab=inp}
+N 560 -450 560 -480 {lab=tail}
+N 560 -420 460 -420 {lab=tail}
+N 460 -420 460 -480 {lab=tail}
+N 280 -390 280 -240 {lab=d}
+N 280 -240 280 -190 {lab=d}
+N 280 -240 420 -240 {lab=d}
+N 420 -240 420 -160 {lab=d}
+C {lab_wire.sym} 280 -320 3 0 {name=l6 lab=d}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -160 0 1 {name=M3
 W=16
 L=8
-nf=2}
-C {lab_pin.sym} 720.0 370.0 0 1 {name=l21 lab=d}
-C {lab_pin.sym} 680.0 400.0 0 0 {name=l22 lab=d}
-C {lab_pin.sym} 720.0 430.0 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 720.0 400.0 0 1 {name=l24 lab=vss}
-T {mirror diode at 20 uA; L=8 because the NMOS flicker falls as 1/L^2: 27 e- instead of 70 e- at L=2; W/L 2 keeps d under 1.0 V at ff_hot} 640 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M4
+nf=2
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+T {mirror diode at 20 uA; L = 8: the
+NMOS flicker falls as 1/L^2 (27 e-
+instead of 70 e- at L = 2); W/L 2
+keeps d under 1.0 V at ff_hot} 130 -20 0 0 0.25 0.25 {}
+N 280 -130 280 -40 {lab=vss}
+N 280 -160 190 -160 {lab=vss}
+C {lab_pin.sym} 190 -160 0 0 {name=l7 lab=vss}
+N 320 -160 420 -160 {lab=d}
+N 420 -160 520 -160 {lab=d}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -160 0 0 {name=M4
 W=16
 L=8
-nf=2}
-C {lab_pin.sym} 1420.0 370.0 0 1 {name=l25 lab=x}
-C {lab_pin.sym} 1380.0 400.0 0 0 {name=l26 lab=d}
-C {lab_pin.sym} 1420.0 430.0 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 1420.0 400.0 0 1 {name=l28 lab=vss}
-T {mirror output, matches M3} 1340 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=M6
-W=48
-L=8
-nf=6}
-C {lab_pin.sym} 2120.0 370.0 0 1 {name=l29 lab=out}
-C {lab_pin.sym} 2080.0 400.0 0 0 {name=l30 lab=x}
-C {lab_pin.sym} 2120.0 430.0 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 2120.0 400.0 0 1 {name=l32 lab=vss}
-T {3 x M3 for 60 uA with x at the mirror's level; gm about 0.4 mS, second pole above 20 MHz with CC} 2040 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M7
-W=300
-L=1
-nf=30}
-C {lab_pin.sym} 20.0 830.0 0 1 {name=l33 lab=out}
-C {lab_pin.sym} -20.0 800.0 0 0 {name=l34 lab=pb}
-C {lab_pin.sym} 20.0 770.0 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 20.0 800.0 0 1 {name=l36 lab=vdd}
-T {output load 60 uA (6 x MB2); Vdsat 0.09 V, so the output reaches vdd - 0.18 V} -60 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 800 0 0 {name=CC
+nf=2
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+T {mirror output,
+matches M3} 480 -20 0 0 0.25 0.25 {}
+N 560 -130 560 -40 {lab=vss}
+N 560 -160 650 -160 {lab=vss}
+C {lab_pin.sym} 650 -160 0 1 {name=l8 lab=vss}
+N 560 -390 560 -250 {lab=x}
+N 560 -250 560 -190 {lab=x}
+N 560 -250 840 -250 {lab=x}
+N 840 -250 1140 -250 {lab=x}
+N 1140 -250 1140 -160 {lab=x}
+N 1140 -160 1180 -160 {lab=x}
+C {lab_wire.sym} 720 -250 0 0 {name=l9 lab=x}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -310 2 1 {name=CC
 W=22
 L=44
-MF=1}
-C {lab_pin.sym} 700.0 770.0 0 1 {name=l37 lab=x}
-C {lab_pin.sym} 700.0 830.0 0 1 {name=l38 lab=z}
-T {1.95 pF: loop crossover 3 to 4.3 MHz at code 0 (beta 0.23), phase margin 68 deg or more} 640 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 800 0 0 {name=RZ
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+T {1.95 pF: loop crossover 3 to
+4.3 MHz at code 0 (beta 0.23),
+phase margin 68 deg or more} 990 -340 0 0 0.25 0.25 {}
+N 840 -280 840 -250 {lab=x}
+N 840 -340 840 -370 {lab=z}
+C {lab_wire.sym} 840 -355 3 0 {name=l10 lab=z}
+C {sky130_fd_pr/res_high_po.sym} 840 -400 2 1 {name=RZ
 W=1
-L=24}
-C {lab_pin.sym} 1400.0 770.0 0 1 {name=l39 lab=z}
-C {lab_pin.sym} 1400.0 830.0 0 1 {name=l40 lab=out}
-C {lab_pin.sym} 1380.0 800.0 0 0 {name=l41 lab=vss}
-T {about 8 kohm, three times 1/gm6: the zero near 14 MHz adds the lead that the inn pole takes away} 1340 850 0 0 0.2 0.2 {}
+L=24
+mult=1
+model=res_high_po
+spiceprefix=X
+}
+T {about 8 kohm, 3 x 1/gm6: its
+zero near 14 MHz adds the lead
+that the inn pole takes away} 990 -440 0 0 0.25 0.25 {}
+N 820 -400 790 -400 {lab=vss}
+C {lab_pin.sym} 790 -400 0 0 {name=l11 lab=vss}
+N 840 -430 840 -460 {lab=out}
+N 840 -460 1220 -460 {lab=out}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=M7
+W=300
+L=1
+nf=30
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+T {output load 60 uA (6 x MB2);
+Vdsat 0.09 V, so out reaches
+vdd - 0.18 V} 1060 -810 0 0 0.25 0.25 {}
+N 1220 -630 1220 -700 {lab=vdd}
+N 1220 -600 1310 -600 {lab=vdd}
+C {lab_pin.sym} 1310 -600 0 1 {name=l12 lab=vdd}
+N 1140 -600 1180 -600 {lab=pb}
+C {lab_pin.sym} 1140 -600 0 0 {name=l13 lab=pb}
+N 1220 -570 1220 -460 {lab=out}
+N 1220 -460 1220 -380 {lab=out}
+N 1220 -380 1220 -190 {lab=out}
+N 1220 -380 1320 -380 {lab=out}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -160 0 0 {name=M6
+W=48
+L=8
+nf=6
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+T {3 x M3: 60 uA with x at the mirror's
+level, so no systematic offset; gm about
+0.4 mS, second pole above 20 MHz with CC} 1060 -20 0 0 0.25 0.25 {}
+N 1220 -130 1220 -40 {lab=vss}
+N 1220 -160 1310 -160 {lab=vss}
+C {lab_pin.sym} 1310 -160 0 1 {name=l14 lab=vss}
