@@ -125,3 +125,19 @@ build/layout/csa_core.gds: layout/csa_core.tcl
 PYTHON_EXE ?= python3
 doc/plots/csa_core_layout.png: build/layout/csa_core.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py $< csa_core $@
+
+# Stand-in for the row detector_peak while signoff's extraction adds each MIM unit's
+# metal4-metal3 overlap beside the kit's own MIM model (signoff/pending): the extra capacitance
+# of one unit extracted alone, and the detector's own 25 fC after the search at tt with the
+# core's schematic, which must peak at 245 to 255 mV.
+detector-standin: all
+	@rm -rf build/standin && mkdir -p build/standin
+	magic -dnull -noconsole -rcfile $(MAGICRC) tools/mim_extraction.tcl < /dev/null > build/standin/mim.log 2>&1
+	@grep '^mim_unit_extra_ff = ' build/standin/mim.log || { tail build/standin/mim.log; exit 1; }
+	signoff sim signoff/begonia.toml channel --corner tt --schematic --out build/standin/sim > build/standin/sim.log 2>&1 \
+	  || { tail build/standin/sim.log; exit 1; }
+	@awk '/^detector_peak_mv = / { v = $$3 + 0; n++ } \
+	  END { if (n != 1) { print "detector-standin: no detector_peak_mv"; exit 1 } \
+	        printf "detector_peak_mv = %.2f (schematic core, tt; 245 to 255)\n", v; exit !(v >= 245 && v <= 255) }' \
+	  build/standin/sim/spec/channel/tt/run.log
+.PHONY: detector-standin

@@ -89,6 +89,31 @@ seen on the schematic in ngspice with the kit's models, at the corner named.
   peaks at 0.222 of its step, not 2/e^2 = 0.271, and one pole is slow. Fix: K0 = 4.92 from the
   step bench, Cd/C1 = 1.5; the longer tail is stated in the datasheet.
 
+## The drawn core (layout/csa_core.tcl)
+
+Met while drawing csa_core in Magic and checking it with `signoff extract` and
+`signoff run signoff/csa_core.toml`.
+
+- **The first device landed outside the top cell** ("Box tool must be present"). Cause: under
+  `magic -dnull` there is no box until one is set. Fix: `box 0 0 0 0` after `load`.
+- **Devices came out empty.** Cause: a generated device cell saved as .mag in the working
+  folder is read back on the next run instead of being generated again. Fix: the script writes
+  only the GDS.
+- **LVS: one finger of MFR open.** Cause: MFR's gate bus stopped at x = 34.48 um, short of the
+  last drain strip at 34.53 um. Fix: the bus runs to 34.76 um.
+- **DRC m1.6 (metal1 minimum area) on MRST.** Cause: the generator's unused lower gate pad of
+  the L 0.15 device is 0.067 um², under 0.083 um². A first fix, `botc 0`, moves the generator's
+  origin off the device's centre, and MRST then broke m1.2 spacing (18 errors). Fix: both pads
+  kept, the unused one painted out to 0.29 x 0.30 um.
+- **The detector's own charge reads 4.5% low with the core extracted** (channel, tt: 238.9 mV
+  against 250.8 mV with the core's schematic), while every test-charge figure holds. Cause: the
+  extraction counts the metal4-metal3 overlap inside each MIM unit (2.47 fF a unit, a unit
+  extracted alone by tools/mim_extraction.tcl) beside the kit's MIM model, which holds the whole
+  plate-to-plate value; the capm plate sits on a plane of its own in the kit's Magic technology
+  and shields nothing. Cf and Cinj both read 5% high, which the ratio that the search trims
+  hides. Not mended in the design, which is right: a tool item on signoff/pending, with the
+  schematic run as its stand-in (make detector-standin).
+
 ## Search logic
 
 - **Synthesis refused the flip-flop that records a trip.** Cause: Yosys's SystemVerilog front end
