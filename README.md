@@ -23,51 +23,64 @@ Chebyshev's inequality makes good for at least 88.89% of channels.
  bias (beta multiplier + start-up, filtered outputs) -> every block's bias currents
 ```
 
+The drawn core (csa_core: input pair in common centroid, Cf and Cinj in a MIM array with
+dummies, the reset devices) is in doc/plots/csa_core_layout.png.
+
 ## Results
 
-From `signoff run signoff/begonia.toml` on 2026-12-23 at this tree (its table is
-build/signoff/begonia/spec/table.md). Every analog figure is from the **schematic** (leaf
-cells' xschem netlists, the SPICE levels above, estimated wire loads), in ngspice with the kit's
-models, with the search logic as RTL through Verilator in d_cosim; none is from an extracted
-layout or from a model, since neither is built yet. Corners: tt (1.8 V, 27 C), ss_cold (ss,
-1.7 V, -20 C, passives high), ff_hot (ff, 1.9 V, 85 C, passives low).
+From the CI run of 2026-12-23 on a clean clone of this tree's sources (`.ci/run`: `signoff run
+signoff/begonia.toml` and `signoff run signoff/csa_core.toml`; the tables are
+build/signoff/begonia/spec/table.md and build/signoff/csa_core/spec/values.csv). The analog
+figures are simulated in ngspice with the kit's models, with the **amplifier core (csa_core)
+extracted** from its layout (capacitance only) and the other leaf cells from their
+**schematics** (xschem netlists, the SPICE levels above, estimated wire loads); the search logic
+runs as RTL through Verilator in d_cosim. Nothing comes from a model: the Verilog-A model is not
+built yet. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, passives high), ff_hot (ff,
+1.9 V, 85 C, passives low), ss_hot (ss, 1.7 V, 85 C, passives high).
 
-| row | limit | worst | where | range | status |
+| row | limit | worst | where | range over the corners | status |
 |---|---|---|---|---|---|
-| function_typical: peak at 25 fC after the search, tt | 245 to 255 mV | 250.31 mV | tt | | met on the schematic |
-| function: the same at every corner | 245 to 255 mV | 251.25 mV | ss_cold | 249.57 to 251.25 | met on the schematic |
-| gain: charge gain after trim | 9.8 to 10.2 mV/fC | 10.089 | ff_hot | 10.053 to 10.089 | met on the schematic |
-| gain_spread: gain before trim, code 16, 30 mismatch samples a corner | 8.7 to 11.3 mV/fC | 9.7168 | ff_hot sample 20 | 9.7168 to 9.9654 | met on the schematic |
+| function_typical: peak at 25 fC after the search, tt | 245 to 255 mV | 251.47 mV | tt | | met, core extracted |
+| function: the same at every corner | 245 to 255 mV | 248.30 mV | ff_hot | 248.30 to 251.47 | met, core extracted |
+| gain: charge gain after trim | 9.8 to 10.2 mV/fC | 10.096 | tt | 10.021 to 10.096 | met, core extracted |
+| gain_spread: gain before trim, code 16, 30 mismatch samples a corner | 8.7 to 11.3 mV/fC | 9.693 | ff_hot sample 19 | 9.693 to 9.921 | met, core extracted |
 | gain_residual: error after the search under mismatch, on the model | at most 2% | | | | not measured: no model yet |
-| inl: 0.5 to 50 fC, of 500 mV | at most 1% FS | 0.17849 | ff_hot | 0.055905 to 0.17849 | met on the schematic |
-| enc: 1 pF, 100 pA, flicker at its three-sigma bound (estimate from .noise) | at most 300 e- | 223.21 | ff_hot | 217.39 to 223.21 | met on the schematic |
-| dynamic_range (stretch): 50 fC over the ENC | at least 66 dB | 62.911 | ff_hot | 62.911 to 63.14 | missed on the schematic (stretch) |
-| phase_margin: CSA loop, detector 0.5 to 2 pF | at least 60 deg | 73.79 | tt cdet=0.5p | 73.79 to 85.951 | met on the schematic |
-| power_up: supply ramp to search done | at most 200 us | 142.51 | tt | 142.51 to 142.51 | met on the schematic |
-| power: idle supply power, tt | at most 1.6 mW | 0.45327 | tt | | met on the schematic |
-| shaper_stability: shaper loop, codes 0 and 31 | at least 60 deg | 68.382 | ff_hot | 68.382 to 76.782 | met on the schematic |
-| bias_startup: bias settling from the supply ramp | 0.001 to 20 us | 14.607 | ss_cold | 11.328 to 14.607 | met on the schematic |
+| inl: 0.5 to 50 fC, of 500 mV | at most 1% FS | 0.165 | ff_hot | 0.052 to 0.165 | met, core extracted |
+| enc: 1 pF, 100 pA, flicker at its three-sigma bound (estimate from .noise) | at most 300 e- | 266.3 | ss_hot | 234.8 to 266.3 | met, core extracted |
+| dynamic_range (stretch): 50 fC over the ENC | at least 66 dB | 61.38 | ss_hot | 61.38 to 62.47 | missed (stretch), core extracted |
+| phase_margin: CSA loop, detector 0.5 to 2 pF | at least 60 deg | 70.52 | tt, 0.5 pF | 70.52 to 84.25 | met, core extracted (both configurations) |
+| power_up: supply ramp to search done | at most 200 us | 142.51 | every corner | | met, core extracted |
+| power: idle supply power, tt | at most 1.6 mW | 0.453 | tt | | met, core extracted |
+| shaper_stability: shaper loop, codes 0 and 31 | at least 60 deg | 68.38 | ff_hot | 68.38 to 76.78 | met, schematic (no core in this bench) |
+| bias_startup: bias settling from the supply ramp | 0.001 to 20 us | 16.20 | ss_hot | 11.33 to 16.20 | met, schematic (no core in this bench) |
 | model_agreement: model against transistors at 25 fC | at most 2% | | | | not measured: no model yet |
 | logic_bench: the logic's bench around the model | 0 failures | | | | not measured: no model yet |
 | logic_reset: outputs unknown after reset, Icarus | 0 | 0 | | | met |
 | slack_setup: slow and fast corners, 5% derate | at least 0 ns | 297.66 | | | met |
 | slack_hold: slow and fast corners, 5% derate | at least 0 ns | 0.166 | | | met |
 | route_violations: after detailed routing | 0 | 0 | | | met |
-| baseline_recovery (own row): output 10 us after an uncancelled 50 fC pulse | at most 5 mV | 4.7358 | ff_hot | 1.5762 to 4.7358 | met on the schematic |
+| baseline_recovery (own row): output 10 us after an uncancelled 50 fC pulse | at most 5 mV | 3.95 | ff_hot | 1.23 to 3.95 | met, core extracted |
+| detector_peak (own row, tt): the detector's own 25 fC after the search | 245 to 255 mV | 238.87 | tt | | missed with the core extracted: a tool item (below); 250.76 with the core's schematic (stand-in) |
+| csa_core (signoff/csa_core.toml): DRC (KLayout and Magic), LVS, capacitance extraction | zero errors, a match | | | | met: SIGNOFF PASS, 2416.5 um², 266 fF of wiring |
 
-The verdict of that run is SIGNOFF OPEN: the rows not met are on signoff/pending with their
-reasons, beside the parts of the specification not built yet (the Verilog-A model, the drawn
-and extracted amplifier core, the faults that come with them). The datasheet
-(doc/datasheet.md) gives every figure by corner, the ENC's parts, the sizes and the open
-points; doc/design_review.rst the review of the plan; doc/failures.md each design failure met.
+The verdicts of that run: `SIGNOFF OPEN` for begonia, every row that is not met stands on
+signoff/pending with its reason; `SIGNOFF PASS` for csa_core. One item there starts with
+"tool:": the extraction that signoff uses counts the metal4-metal3 overlap inside each MIM unit
+(2.47 fF a 50 fF unit) beside the kit's own MIM model, so Cf and Cinj read 5% high with the core
+extracted; the search trims the ratio and every test-charge figure holds, but the detector's own
+charge reads 4.5% low. Its stand-in, `make detector-standin`, runs in CI and fails it when
+missed. The datasheet (doc/datasheet.md) gives every figure by corner, the ENC's parts, the
+drawn core, the sizes and the open points; doc/design_review.rst the reviews;
+doc/failures.md each design failure met.
 
-The whole run took 4 min 8 s on 8 cores (about 25 CPU-minutes: channel 44 s a run, linearity
-39 s, gain_open 12 s for each of 90 runs, the rest under 10 s, the logic's flow 62 s).
+CI took 8 min 15 s on 8 cores (about 52 CPU-minutes; a channel run 81 s, linearity 61 s,
+gain_open 18 s for each of 120 runs, the rest under 15 s, the logic's flow about a minute).
 
 ## The flicker-noise technique: assumptions
 
-tools/lfnoise.tcl, the noise bench's post step, takes each input device's trap count as
-N = nt x W x L x decades, the spread of its flicker power as sigma_P = P sqrt(kappa / N), and
+tools/lfnoise.tcl, the noise bench's post step, finds the input devices by their gate nets (the
+drawn pair is 12 single-finger devices a side, each a device with its own traps), takes each
+one's trap count as N = nt x W x L x decades, the spread of its flicker power as sigma_P = P sqrt(kappa / N), and
 bounds the pair's flicker term by sum P + 3 sqrt(sum sigma²), after G. I. Wirth, J. Koh,
 R. da Silva, R. Thewes, R. Brederlow, "Modeling of statistical low-frequency noise of
 deep-submicrometer MOSFETs", IEEE Transactions on Electron Devices 52(7), 2005, sections III-A
@@ -83,27 +96,34 @@ the SKY130 kit under $PDK_ROOT. Only the last line `SIGNOFF PASS` of `signoff ru
 sign-off; SIGNOFF OPEN means that every failure stands on signoff/pending.
 
 ```
-make            # set-up: netlists the leaf cells from their schematics, builds the logic for d_cosim
+make            # set-up: netlists the leaf cells, draws the core (build/layout/csa_core.gds), builds the logic for d_cosim
 make typical    # the whole channel with its search at tt, 1.8 V, 27 C: prints peak_mv, gain_mv_fc, code ...
 make test       # the tools' tests, the logic's self-checking bench and reset test, the d_cosim smoke deck
+make layout     # the drawn core alone: layout/csa_core.tcl in Magic
 ```
 
-`signoff run signoff/begonia.toml` runs every row at every corner (about 4 minutes on 8 cores);
-`signoff sim signoff/begonia.toml BENCH --corner tt` runs one bench while designing. `make flow`
-takes the search logic through the kit's OpenROAD flow, `make plots` redraws doc/plots, and
-`make crossings` runs each block's shortest bench at four crossings of the ranges and the
-linearity at trim codes 0 and 31 (doc/crossings.md: every row met there too, on the schematic).
-`.ci/run` installs what it uses, builds, runs `make test` and `signoff run` on each
-configuration in signoff/, and prints signoff/pending.
+`signoff run signoff/begonia.toml` runs every row at every corner (about 7 minutes on 8 cores),
+and `signoff run signoff/csa_core.toml` the drawn core's DRC, LVS, extraction and its phase
+margin; `signoff sim signoff/begonia.toml BENCH --corner tt` runs one bench while designing, and
+`signoff extract signoff/csa_core.toml csa_core` matches the layout in seconds. `make flow`
+takes the search logic through the kit's OpenROAD flow, `make plots` redraws doc/plots,
+`make doc/plots/csa_core_layout.png` the picture of the core, and `make crossings` runs each
+block's shortest bench at four crossings of the ranges and the linearity at trim codes 0 and 31
+(doc/crossings.md, core extracted). `make detector-standin` is the stand-in for the tool item
+on signoff/pending. `.ci/run` installs what it uses, builds, runs `make test`, `signoff run` on
+each configuration in signoff/ and the stand-in, and prints signoff/pending.
 
 ## Layout of the tree
 
-- cells/: leaf cells, each a device list (NAME.cell) with the reason for each size, and the
-  xschem schematic drafted from it by tools/mksch.tcl (NAME.sch, committed; `make` redrafts it)
+- cells/: leaf cells, xschem schematics drawn by hand (NAME.sch), the reason for each size beside
+  its device; `make` netlists them into build/cells/
+- layout/: the drawn core, one Magic Tcl script (csa_core.tcl); `make layout` writes its GDS
 - spice/: the levels above (csa, shaper, channel), hand-written SPICE
 - benches/: plain ngspice decks, one a bench of signoff/begonia.toml
 - rtl/, tb/: the search logic, its d_cosim wrapper, its bench and reset test; flow/: its OpenROAD run
-- tools/: the flicker-noise ENC tool, the pulse-fit tool, the schematic drafter, the plotter
+- tools/: the flicker-noise ENC tool, the pulse-fit tool, the plotter, the layout's picture, the
+  crossings' table, and the one-unit MIM extraction of the stand-in
 - tests/: the tools' tests (tests/cases/ holds their inputs), planted faults (tests/faults/)
-- signoff/: the configuration, the locked limits (a copy, never edited) and the pending list
+- signoff/: the configurations (begonia.toml, the channel; csa_core.toml, the drawn core), the
+  locked limits (copies, never edited) and the pending list
 - doc/: datasheet, design review, design failures, plots
