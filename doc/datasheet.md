@@ -147,7 +147,7 @@ above are SPICE (spice/). Sizes and reasons are in the schematics; in brief:
 
 - **csa_core**: PMOS input pair (above); Cf = Cinj = 100 fF, each two 50.0 fF cap_mim_m3_1
   units of 4.85 um square (the kit's model at tt, bench mim_unit); continuous reset MF (nfet_01v8 W 0.42, L 1) with its
-  diode replica MFR (W/L 100 times, source at vref) fed by the bias, so I0 = 135 to 330 pA over
+  diode replica MFR (W/L 100 times, source at vref) fed by the bias, so I0 = 135 to 330 pA (the first cut's runs at tt, ss_cold and ff_hot, schematic) over
   the corners, above the 100 pA leakage; power-up switch MRST across Cf (minimum nfet_01v8).
 - **csa_amp**: folded cascode (tail 40 uA, NMOS folding sinks of two unit strips in series,
   NMOS cascodes with a local gate bias, PMOS cascoded mirror), 0.3 pF of MIM compensation, and
@@ -161,10 +161,12 @@ above are SPICE (spice/). Sizes and reasons are in the schematics; in brief:
 - **shaper_amp**: two-stage Miller op-amp, pfet_01v8_lvt pair, long NMOS mirror (L 8) for
   flicker, 1.95 pF with about 8 kohm of compensation; 110 uA.
 - **trim_ladder**: a res_high_po string of 150 kohm whose 32 taps are spaced evenly in 1/K
-  (design review F11), K = 0.866 to 1.170 K0 in steps of 0.80 to 1.08%; a 5-level CMOS switch
+  (design review F11), K = 0.866 to 1.170 K0 in steps of 0.81 to 1.07% (bench shaper_step, a
+  design check outside CI, at tt on the schematic, 2026-12-23); a 5-level CMOS switch
   tree joins tap(code) to the amplifier's input, where no current flows.
-- **buffer**: nfet_01v8_lvt follower (W 160, L 0.5, body to source) with a 20 uA sink; gain
-  0.983 at tt; idle output 0.21 to 0.33 V.
+- **buffer**: nfet_01v8_lvt follower (W 160, L 0.5, body to source) with a 20 uA sink; idle
+  output 0.215 to 0.328 V over the four corners (the output baseline at the first AZ, channel,
+  CI run).
 - **comparator**: Cc (2 x 206 fF) from `in` and Cc' (the same plus 2.6 fF, Cc'/Cc = 1.0064)
   from `thr` on one summing node; an auto-zeroed common-source first stage, a copy of it as
   the second stage, two inverters to a rail-to-rail output. Its trip, measured with a shaped
@@ -174,7 +176,8 @@ above are SPICE (spice/). Sizes and reasons are in the schematics; in brief:
   schematics, which left every netlist the same).
 - **injsw**: NMOS 2:1 mux; the fast edge onto vcal_lo injects, the return to vcal_hi is stiff in
   idle and slowed by a gate ramp (about 1 us) so the cancel pulse stays small (F5).
-- **bias**: beta multiplier on res_high_po (5.1 uA unit at tt, 3.9 at ss_cold, 6.9 at ff_hot)
+- **bias**: beta multiplier on res_high_po (5.1 uA unit at tt, 3.9 at ss_cold, 6.9 at ff_hot,
+  4.9 at ss_hot: bias_startup, CI run, schematic)
   with a start-up that turns off; vbn and vbp leave through low-pass filters (about 500 kohm and
   2 pF); cascode gates; 14 to 33 nA for the reset device's replica.
 - **channel** (spice/channel.spice): the blocks, kit buffers (sky130_fd_sc_hd__buf_2) on every
