@@ -13,7 +13,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all netlists test tools-test typical clean
-all: netlists layout build/cosim/cal_search_cosim.so
+all: netlists layout build/cosim/cal_search_cosim.so build/model/channel.osdi
 
 netlists: $(NETLISTS)
 
@@ -30,6 +30,10 @@ test: tools-test tb cosim_smoke
 tools-test:
 	tclsh tests/pulses.test
 	tclsh tests/lfnoise.test
+
+build/model/channel.osdi: model/channel.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
 typical: all
 	signoff sim signoff/begonia.toml channel --corner tt
@@ -141,3 +145,9 @@ detector-standin: all
 	        printf "detector_peak_mv = %.2f (schematic core, tt; 245 to 255)\n", v; exit !(v >= 245 && v <= 255) }' \
 	  build/standin/sim/spec/channel/tt/run.log
 .PHONY: detector-standin
+
+# The input pair's gate area swept at its fixed current, its flicker at the mean and at the
+# three-sigma bound, at ss_hot and tt, outside CI: doc/technique.md, doc/plots/technique.png
+technique: all
+	tools/technique.sh
+.PHONY: technique
