@@ -1,10 +1,6 @@
 begonia-charge baseline: the output's return to baseline after an uncancelled 50 fC pulse
-* The whole analog channel at code 16, prst high until 20 us; at 30 us the bench injects 50 fC
-* (100 fF x 500 mV) and leaves it: inj stays high, so only the continuous reset Mf clears the
-* charge, at the current its bias allows. The pulse's tail must not lift the baseline on which
-* the next pulse rides: baseline_shift_mv is |out - baseline| 10 us after the injection, where
-* the baseline is the mean output in the 2 us before it. (The shaper has no pole-zero element:
-* a fixed one could not follow Mf, whose conductance moves with the leakage and the signal.)
+* inj stays high, so only the continuous reset clears the 50 fC: baseline_shift_mv is out's
+* distance from its baseline 10 us later
 .include fixture.spice
 .include ../spice/channel.spice
 .include trimcode.spice

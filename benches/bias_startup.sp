@@ -1,9 +1,6 @@
 begonia-charge bias_startup: the beta-multiplier bias from a supply ramp, with its real loads
-* The whole analog channel idle (the bias loaded by every block it feeds), from a supply ramp
-* of 0 to {vdd} in 10 us (1 ohm and 100 nF). The bias's reference current is the drain current
-* of its NMOS unit MN1. settle_us is the time from the start of the ramp until that current
-* stays within 5% of its final value (its mean over the last 5 us of a 60 us run). A bias that
-* has not started (unit current under 1 uA at the end) prints no settle_us, so the row fails.
+* settle_us: supply ramp start until MN1's drain current stays within 5% of its last 5 us;
+* a bias that never starts prints none
 .include fixture.spice
 .include ../spice/channel.spice
 .include trimcode.spice

@@ -1,24 +1,13 @@
 begonia-charge channel: the whole channel with its search logic, from power-up to trimmed pulses
-* The whole analog channel in transistors (spice/channel.spice) and the calibration logic
-* (rtl/cal_search.sv, compiled by Verilator for ngspice's d_cosim), joined through XSPICE bridges
-* and the channel's kit buffers. Bench clock 1 MHz (rising edges at 0.5 us + n us, 5 ns edges
-* through 50 ohm); the supply ramps from 0 to {vdd} in 10 us; rst_n rises at 15 us.
-* The logic runs its search with the 400 mV calibration step (40 fC). Once done, the bench moves
-* vcal_lo while inj is low and sends three test pulses through tpulse: 5, 25 and 45 fC at
-* 150, 166 and 182 us; then the detector's own 25 fC, a 10 ns current pulse drawn out of `in`
-* at 198 us, which no ratio to Cinj helps (detector_peak_mv).
-* Prints: trim_time_us (supply ramp start to done), code, peak_mv (the 25 fC peak above its
-* baseline), peak5_mv, peak45_mv, gain_mv_fc (post: least-squares slope of the three peaks),
-* each trial's decision (trialN_bitB), the CSA's high-impedance node at the first AZ
-* (design review F1), the output baseline at each AZ (F10), and the shaper amplifier output's
-* extremes after the search starts (F5).
+* after the search, test pulses of 5, 25 and 45 fC through tpulse, then the detector's own
+* 25 fC as a current pulse out of in, which no ratio to Cinj helps
 .include fixture.spice
 .include ../spice/channel.spice
 .param vcal_step=0.4
 vlos vlos 0 pwl(0 0 10u {vcal_hi - vcal_step} 144u {vcal_hi - vcal_step} 145u {vcal_hi - 0.05}
 + 160u {vcal_hi - 0.05} 161u {vcal_hi - 0.25} 176u {vcal_hi - 0.25} 177u {vcal_hi - 0.45})
 
-* Bench clock, reset and test pulse, through 50 ohm.
+* clock, reset and test pulse through 50 ohm
 vclk clks 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clks clk 50
 vrst rsts 0 pwl(0 0 15u 0 15.005u {vdd})
@@ -27,11 +16,11 @@ vtp tps 0 pwl(0 0 150u 0 150.005u {vdd} 155u {vdd} 155.005u 0 166u 0 166.005u {v
 + 171.005u 0 182u 0 182.005u {vdd} 187u {vdd} 187.005u 0)
 rtp tps tpulse 50
 vzero zero 0 0
-* the detector's own charge: 2.5 uA for 10 ns (1 ns edges), 25 fC out of in
+* the detector's own 25 fC
 idet in 0 pwl(0 0 198u 0 198.001u 2.5u 198.010u 2.5u 198.011u 0)
 
-* The logic: din = {force_code[4:0], force_en, tpulse, cmp, rst_n, clk} (test inputs tied low),
-* dout = {done, prst, az, inj, trim[4:0]}. d_cosim takes a list's first node as the MSB.
+* d_cosim takes a list's first node as the MSB: din = {force_code, force_en, tpulse, cmp, rst_n, clk},
+* dout = {done, prst, az, inj, trim}
 ain [zero zero zero zero zero zero tpulse cmp rst_n clk]
 + [dfc4 dfc3 dfc2 dfc1 dfc0 dfen dtp dcmp drst dclk] tologic
 .model tologic adc_bridge in_low=0.9 in_high=0.9
@@ -50,7 +39,7 @@ tran 10n 204u uic
 meas tran t_done when v(done)=0.9 rise=1
 let trim_time_us = t_done*1e6
 print trim_time_us
-* The code after the search, read on the trim lines.
+* code
 meas tran c4 find v(t4) at=190u
 meas tran c3 find v(t3) at=190u
 meas tran c2 find v(t2) at=190u
@@ -58,12 +47,12 @@ meas tran c1 find v(t1) at=190u
 meas tran c0 find v(t0) at=190u
 let code = 16*(c4 gt 0.9) + 8*(c3 gt 0.9) + 4*(c2 gt 0.9) + 2*(c1 gt 0.9) + (c0 gt 0.9)
 print code
-* The CSA's high-impedance node during the first AZ (design review F1).
+* hiz at the first AZ (F1)
 meas tran hiz_az avg v(xchan.xcsa.hiz) from=66.1u to=67.9u
 let hiz_first_az_mv = hiz_az*1000
 print hiz_first_az_mv
-* Trial j tests bit 4-j: its decision is read on the trim line once it is applied
-* (as the next trial begins, 79 + 16 j us; after done for the last), the output baseline as the mean over the trial's AZ phase (66 + 16 j us).
+* trial j's decision on its trim line as the next trial begins (79 + 16 j us), and the baseline
+* over its AZ (66 + 16 j us)
 meas tran d4 find v(t4) at=79u
 meas tran d3 find v(t3) at=95u
 meas tran d2 find v(t2) at=111u
@@ -86,7 +75,7 @@ let baseline_az2_mv = b2*1000
 let baseline_az3_mv = b3*1000
 let baseline_az4_mv = b4*1000
 print baseline_az0_mv baseline_az1_mv baseline_az2_mv baseline_az3_mv baseline_az4_mv
-* The test pulses after the search.
+* test pulses
 echo "# charge_fc peak_mv: the channel bench's pulses after the search" > pulses.txt
 compose charges values 5 25 45
 let k = 0
@@ -120,7 +109,7 @@ meas tran amp_min min v(xchan.xsh.xnet.ao) from=60u to=204u
 let amp_max_mv = amp_max*1000
 let amp_min_mv = amp_min*1000
 print amp_max_mv amp_min_mv
-* The waveforms for the datasheet's plot (make plots), on a uniform 10 ns grid.
+* waveforms for make plots
 linearize out done cmp t0 t1 t2 t3 t4
 set wr_singlescale
 wrdata channel_wave.txt out cmp done t4 t3 t2 t1 t0

@@ -1,7 +1,4 @@
 begonia-charge comparator_trip: the comparator's trip level against a shaped pulse
-* The bias leaf feeds vbn. az closes for 4 us, opens 1 us before thr falls by 400 mV
-* (5 ns edges) at 46 us, once the bias has settled; `in` then carries a CR-RC^2 pulse of
-* height {amp} through 50 ohm from the buffer's level, 0.25 V. Prints whether and when out rose, and out during auto-zero.
 .param vdd=1.8 amp=0.406
 vsup sup 0 pwl(0 0 10u {vdd})
 rsup sup vdd 1

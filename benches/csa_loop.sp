@@ -1,20 +1,11 @@
 begonia-charge csa_loop: the charge amplifier's loop gain with its real load, detector {cdet}
-* The loop is opened at the high-impedance node, between the amplifier's output (hiz_a) and the
-* feedback side (hiz_f: Cf, the reset device MF and the power-up switch), inside csa_split, the
-* same netlist that csa joins. Middlebrook's general method, two .ac runs:
-*   voltage injection (vlp in series, hiz_f = hiz_a + vlp):  Tv = -v(hiz_a)/v(hiz_f)
-*   current injection (ilp into hiz_f, 1 A):                 Ti = i(vlp)/(1 - i(vlp))
-*   T = (Tv Ti - 1)/(Tv + Ti + 2), exact whatever the impedances on either side of the break.
-* pm_deg = 180 + arg T at |T| = 1 (ugf_hz); a0_db = |T| at 1 Hz, where MF ties in to hiz and
-* the feedback factor is 1, so it is the amplifier's open-loop gain with its real loads.
-* Load: the shaper at code 16 (its CR: Cd = 2.9 pF into Rd = 153 kohm to vbl = 0.70 V through
-* 1 kohm), the buffer, the comparator's input and the pad. Detector: {cdet} and 100 pA leakage
-* out of in. Bias: the bias leaf. vref 0.35 V and vcal_sw 0.6 V through 1 kohm; prst low.
+* the loop opens at the high-impedance node inside csa_split; Middlebrook's general method:
+*   Tv = -v(hiz_a)/v(hiz_f), Ti = i(vlp)/(1 - i(vlp)), T = (Tv Ti - 1)/(Tv + Ti + 2)
+* a0_db is |T| at 1 Hz, where MF makes the feedback factor 1
 .param vdd=1.8
 .include ../spice/csa.spice
 .include ../spice/shaper.spice
-* the leaves that signoff/csa_core.toml does not list (signoff/begonia.toml lists them all and
-* simulates its own copies)
+* leaves that signoff/csa_core.toml does not list
 .include ../build/cells/csa_amp.spice
 .include ../build/cells/shaper_amp.spice
 .include ../build/cells/trim_ladder.spice
@@ -38,8 +29,7 @@ ileak in 0 100p
 xcsa in out vref vcal_sw vgf prst vbn vbp vbcn vbcp vdd 0 hiz_a hiz_f csa_split
 vlp hiz_f hiz_a dc 0 ac 1
 ilp 0 hiz_f dc 0 ac 0
-* load: the shaper itself at code 16 (t4 high), then the buffer with the comparator's input
-* capacitance and the pad
+* load: the shaper at code 16, the buffer, the comparator's input and the pad
 xsh out sh t0 t1 t2 t3 t4 vbl vbn vdd 0 shaper
 xbuf sh ob vbn vdd 0 buffer
 ccmp ob 0 0.42p

@@ -1,10 +1,4 @@
 begonia-charge gain_open: gain before trim at the middle code, one 25 fC pulse
-* The whole analog channel at trim code 16 (t4 high), with its logic lines driven by the bench
-* through 50 ohm with 5 ns edges: prst high until 20 us (Cf discharged, design review F1), then
-* one injection at 30 us of 100 fF x 250 mV = 25 fC, cancelled at 35 us.
-* gain_mv_fc is the shaped peak above the baseline over the nominal 25 fC. It also prints the
-* CSA output's step 0.3 us after the injection against Q/Cf (charge_loss_pct, design review F6)
-* and the actual step on vcal_sw.
 .include fixture.spice
 .include ../spice/channel.spice
 .include trimcode.spice

@@ -1,11 +1,5 @@
 begonia-charge linearity: the transfer from 0.5 to 50 fC at a fixed trim code
-* The whole analog channel at trim code {code} (16 unless set); logic lines from the bench through 50 ohm with
-* 5 ns edges; prst high until 20 us. Nine injections through the on-chip 100 fF, one every
-* 16 us from 30 us, of 0.5, 1, 2, 5, 10, 20, 30, 40 and 50 fC: vcal_lo is moved while inj is
-* low, so each step is vcal_hi - vcal_lo. Each peak is the largest output in the 4 us after the
-* injection, less the mean output of the 2 us before it. The peaks go to pulses.txt; the post
-* (tools/pulses.tcl) fits a least-squares line and prints inl_pct, the largest distance from it
-* in % of the 500 mV full scale.
+* vcal_lo moves while inj is low, so each step is vcal_hi - vcal_lo
 .include fixture.spice
 .include ../spice/channel.spice
 .include trimcode.spice

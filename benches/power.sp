@@ -1,7 +1,5 @@
 begonia-charge power: supply power of the channel, idle after start-up
-* The whole analog channel with its kit buffers at code 16, prst high until 20 us, then idle (no
-* injection, az low). supply_mw is the supply source's mean power from 40 to 50 us. The search
-* logic is not in this deck: it is a few hundred gates clocked at 1 MHz and idle once done.
+* the search logic is not here: a few hundred gates at 1 MHz, idle once done
 .include fixture.spice
 .include ../spice/channel.spice
 .include trimcode.spice

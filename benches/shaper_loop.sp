@@ -1,13 +1,6 @@
 begonia-charge shaper_loop: the shaper op-amp's loop gain with its real feedback network and load
-* The loop is broken between the trim ladder's tap and the amp's inverting input, the two pins
-* that shaper_net (spice/shaper.spice) brings out and shaper joins. Middlebrook's general
-* method: a voltage injection (vlp, in series) gives Tv = -v(tapx)/v(inn); a current injection
-* (ilp, into inn) gives Ti = i(vlp)/(ilp - i(vlp)); the loop gain is
-*     T = (Tv Ti - 1) / (Tv + Ti + 2),
-* exact whatever the impedances on either side of the break. Phase margin pm_deg = 180 + arg T
-* at |T| = 1, printed at code 0 (largest beta, the worst case) and at code 31; ugf_hz likewise.
-* Load: the buffer with the comparator's input capacitor (0.5 pF) and the bench load (1 pF).
-* Bias: the bias leaf. vbl, in: bench DC levels through 1 kohm. Supply: {vdd} through 1 ohm, 100 nF.
+* Middlebrook's general method, exact whatever the impedances at the break:
+*   Tv = -v(tapx)/v(inn), Ti = i(vlp)/(ilp - i(vlp)), T = (Tv Ti - 1)/(Tv + Ti + 2)
 .param vdd=1.8
 vsup sup 0 {vdd}
 rsup sup vdd 1
@@ -25,12 +18,12 @@ vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
-* the shaper (spice/shaper.spice) with the loop broken between the ladder's tap and the amp's inn
+* loop broken between the ladder's tap and inn
 XNET in sh tapx inn t0 t1 t2 t3 t4 vbl vbn vdd 0 shaper_net
 vlp inn tapx dc 0 ac 1
 ilp 0 inn dc 0 ac 0
 .include ../spice/shaper.spice
-* the output buffer and its loads
+* buffer and loads
 XBUF sh out vbn vdd 0 buffer
 ccmp out 0 0.5p
 cload out 0 1p

@@ -1,17 +1,5 @@
 begonia-charge shaper_step: the shaper and buffer's pulse, gain and trim steps
-* The shaper (spice/shaper.spice) and the output buffer with the comparator's input capacitor
-* (0.5 pF) and the bench load (1 pF). `in` stands for the CSA follower: a source at 0.95 V with
-* steps of 5 ns edges, +250 mV at 30 us (back at 40 us, the cancel step) and +500 mV at 50 us
-* (back at 60 us), at codes 0, 16 and 31, each from a supply ramp with uic.
-* The chain's target is 10 mV/fC from the CSA (Q/Cf) through its follower (0.98), so a step at
-* `in` should peak at out at step/0.98: 255.1 mV for 250 mV at the middle code (16).
-* Printed: peak16_mv (250 mV, code 16), tpeak_us (its peaking time from the step), peak0_mv,
-* peak31_mv, peak16_500_mv, lin_pct and lin31_pct (the 500 mV peak against twice the 250 mV
-* one, at codes 16 and 31),
-* base_v (idle out), ao_hi_v and ao_lo_v (the amp output's extremes at code 31), rec_mv (out's
-* distance from its baseline 5 us after the 500 mV cancel step, code 31).
-* Then the 32-code sweep as small-signal gain at 320 kHz (the pulse's main frequency): span
-* (code 31 / code 0), and the largest and smallest step between adjacent codes, in percent.
+* in stands for the CSA follower: a 250 mV step should peak at 250/0.98 = 255.1 mV at code 16
 .param vdd=1.8
 vsup sup 0 dc {vdd} pwl(0 0 10u {vdd})
 rsup sup vdd 1
@@ -20,7 +8,7 @@ xbias vbn vbp vbcn vbcp vgf vdd 0 bias
 vblv vbls 0 0.70
 rbl vbls vbl 1k
 vin in 0 dc 0.95 ac 1 pwl(0 0.95 30u 0.95 30.005u 1.2 40u 1.2 40.005u 0.95 50u 0.95 50.005u 1.45 60u 1.45 60.005u 0.95)
-* the code lines, full CMOS levels (vdd by the parameter, read through vddref)
+* code lines
 vddref vddr 0 {vdd}
 rddref vddr 0 1meg
 vt0 t0 0 0

@@ -1,7 +1,4 @@
-* begonia-charge bench lines for a channel without its search logic: the bench holds the trim
-* code at {code} (default 16, the middle of the range; t4 is the MSB) and az low, and drives
-* prst high until 20 us (Cf discharged while the channel powers up, design review F1), each
-* through 50 ohm with 5 ns edges. The deck drives inj itself (node lows is a 0 V line it may use).
+* a channel without its logic: code {code}, az low, prst high until 20 us (F1)
 .param code=16
 .param tb4={floor(code/16)} tb3={floor(code/8)-2*floor(code/16)} tb2={floor(code/4)-2*floor(code/8)}
 .param tb1={floor(code/2)-2*floor(code/4)} tb0={code-2*floor(code/2)}

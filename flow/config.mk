@@ -1,6 +1,3 @@
-# cal_search on sky130hd through the stock OpenROAD-flow-scripts flow ($FLOW_HOME).
-# Used by flow/run.sh, which sets PROJECT_ROOT and WORK_HOME (build/flow).
-
 export DESIGN_NAME     = cal_search
 export DESIGN_NICKNAME = cal_search
 export PLATFORM        = sky130hd

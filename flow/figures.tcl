@@ -1,7 +1,4 @@
-# figures.tcl: the flow's figures from its own reports, as "name = number" lines:
-# the final report (6_report, timed on the extracted layout with both corners loaded, so its
-# worst slack is the worse of the two) and detailed routing (5_2_route).
-# usage: tclsh flow/figures.tcl 6_report.json 5_2_route.json
+# the final report is timed with both corners loaded, so its worst slack is the worse of the two
 package require json
 proc load {path} {
     set f [open $path]; set d [json::json2dict [read $f]]; close $f

@@ -1,18 +1,11 @@
 #!/usr/bin/env bash
-# flow/run.sh: cal_search through the kit's stock OpenROAD-flow-scripts flow (sky130hd) to a
-# finished layout in build/flow/, then prints, from the flow's own reports, the worst setup and
-# hold slack over the slow and fast corners and the violations left after detailed routing:
-#   setup_slack_ns = N
-#   hold_slack_ns = N
-#   violations = N
-# Usage, from anywhere: flow/run.sh
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
 : "${FLOW_HOME:?FLOW_HOME must point at the OpenROAD-flow-scripts flow folder}"
 : "${PDK_ROOT:?PDK_ROOT must point at the kit}"
-# A fresh run each time (about a minute): the flow does not track its configuration.
+# the flow does not track its configuration: a fresh run each time
 rm -rf "$work"
 mkdir -p "$work"
 

@@ -1,12 +1,6 @@
-// cal_search_cosim: cal_search as one input vector and one output vector, for ngspice's
-// d_cosim code model through Verilator (`ngspice vlnggen`), which would otherwise reorder
-// scalar ports. d_cosim maps the first node of an instance's input list to the vector's
-// most significant bit: list din9 .. din0 and dout8 .. dout0 in that order.
-//   din  = {force_code[4:0], force_en, tpulse, cmp, rst_n, clk}   (din[0] = clk)
-//   dout = {done, prst, az, inj, trim[4:0]}                        (dout[4:0] = trim)
-
 `timescale 1ns / 1ps
 
+// one vector each way for d_cosim, since vlnggen reorders scalar ports
 module cal_search_cosim (
     input  logic [9:0] din,
     output logic [8:0] dout

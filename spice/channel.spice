@@ -1,10 +1,3 @@
-* begonia-charge channel: every analog block of one column, and the kit buffers through which
-* the calibration logic's lines reach the analog switches (and the comparator reaches the logic).
-* Hand-written level above the leaf cells; the leaves come from their xschem netlists.
-*
-* Ports: in (detector), out (shaped pulse, buffer output), vref (CSA input level), vbl (shaper
-* baseline), vcal_hi / vcal_lo (the calibration step's levels), inj az prst t0..t4 (logic lines,
-* 0 / vdd), cmp (comparator to the logic, 0 / vdd), vdd, vss.
 .include csa.spice
 .include shaper.spice
 
@@ -16,7 +9,7 @@ xbuf shout out vbn vdd vss buffer
 xinj vcal_hi vcal_lo inj_a vcal_sw vdd vss injsw
 xcmp out vcal_sw az_a cmp_a vbn vdd vss comparator
 
-* Logic to analog: one kit buffer a line, placed beside the switch that it drives.
+* logic to analog, one kit buffer a line beside its switch
 xbinj inj vss vss vdd vdd inj_a sky130_fd_sc_hd__buf_2
 xbaz az vss vss vdd vdd az_a sky130_fd_sc_hd__buf_2
 xbprst prst vss vss vdd vdd prst_a sky130_fd_sc_hd__buf_2
@@ -25,12 +18,10 @@ xbt1 t1 vss vss vdd vdd t1_a sky130_fd_sc_hd__buf_2
 xbt2 t2 vss vss vdd vdd t2_a sky130_fd_sc_hd__buf_2
 xbt3 t3 vss vss vdd vdd t3_a sky130_fd_sc_hd__buf_2
 xbt4 t4 vss vss vdd vdd t4_a sky130_fd_sc_hd__buf_2
-* Comparator to logic.
+* comparator to logic
 xbcmp cmp_a vss vss vdd vdd cmp sky130_fd_sc_hd__buf_2
 
-* Estimated wire loads: the control lines run about 100 um from the logic (about 0.15 fF/um);
-* vcal_sw spans the CSA's injection capacitor and the comparator (200 um); out reaches the
-* comparator and the column's output pin; the bias lines reach every block.
+* estimated wire loads: logic lines about 100 um at 0.15 fF/um, vcal_sw 200 um
 cw_inj inj_a vss 15f
 cw_az az_a vss 15f
 cw_prst prst_a vss 15f

@@ -1,10 +1,3 @@
-// cal_search_reset: every output of cal_search is known (0 or 1, never x or z) once reset is
-// asserted, with the clock stopped or running, through a whole search and after it, and after
-// a reset in the middle of a search; the reset values are those the channel needs (prst high:
-// Cf shorted while the channel powers up; trim 0, inj, az and done low).
-// Prints `unknown = N` (unknown output bits seen at the checks) and `N passed, M failed`;
-// exits non-zero on any failure.
-
 `timescale 1ns / 1ps
 
 module cal_search_reset;
@@ -20,8 +13,7 @@ module cal_search_reset;
       .trim, .inj, .az, .prst, .done
   );
 
-  // Checks look this long after each change, so that the routed netlist (with cell delays)
-  // passes the same test as the RTL.
+  // the routed netlist's cell delays must fit in this
   localparam real SETTLE_NS = 20.0;
 
   int unknown = 0, wrong = 0, checks = 0;
@@ -51,17 +43,17 @@ module cal_search_reset;
     repeat (5) begin
       @(negedge clk) #(SETTLE_NS) check("reset, clock running", 1);
     end
-    // A comparator toggling during reset changes nothing.
+    // cmp toggling in reset
     cmp = 1'b1;
     #300 check("reset, cmp high", 1);
     cmp = 1'b0;
     #250 rst_n = 1'b1;
-    // Through the whole search and after it, every half cycle, with cmp toggling now and then.
+    // a whole search and after, every half cycle
     repeat (2 * 160) begin
       @(clk) #(SETTLE_NS) check("search", 0);
       cmp = ($urandom_range(0, 7) == 0);
     end
-    // A reset in the middle of a search.
+    // reset in the middle of a search
     rst_n = 1'b0;
     #(SETTLE_NS) check("reset after the search", 1);
     #1000 rst_n = 1'b1;
@@ -71,8 +63,7 @@ module cal_search_reset;
     repeat (4) @(clk) #(SETTLE_NS) check("held in reset", 1);
     $display("unknown = %0d", unknown);
     $display("%0d passed, %0d failed", checks - (unknown != 0) - wrong, (unknown != 0) + wrong);
-    // With +figures (the sign-off's bench) the counts above are the verdict; otherwise a
-    // failure ends the run with a non-zero exit (make test).
+    // with +figures the counts are the verdict; make test runs without, and fails
     if ((unknown != 0 || wrong != 0) && !$test$plusargs("figures"))
       $fatal(1, "cal_search_reset: outputs unknown or wrong");
     $finish;

@@ -1,27 +1,7 @@
-// cal_search_tb: self-checking bench of the calibration search around a behavioural channel.
-//
-// Runs the search against channel_model for several gain errors and corners and checks:
-//   code      the code found is the largest whose peak stays at or under the threshold
-//             (found here by trying all 32 codes on the model, not by a search);
-//   done      done rises on the 128th clock edge after reset, within 130, and holds;
-//   sequence  every half cycle, prst, az, inj, done, the arming of hit and the trim code follow
-//             the power-up and search timeline of the architecture, and change only on the
-//             clock edges that it names (F3: az falls on the falling edge before inj rises;
-//             hit is armed on the falling edge 0.5 us into INJECT and frozen before inj falls);
-//   F2        a comparator held high through AZ and released late (450 ns into INJECT, before
-//             arming) sets no hit, and hit stays clear through SET, AZ and HOLD;
-//   F4        a comparator that trips 2.5 us into INJECT still clears the bit; one that trips
-//             at 3.5 us, after the synchroniser's sampling instant, does not;
-//   cancel    the comparator's trip on the cancel step changes nothing;
-//   after     after done, inj follows tpulse; force_en applies force_code and skips the search;
-//             a reset in the middle of a search restarts it.
-// Prints `failures = N` (failed checks) and `N passed, M failed` (cases); exits non-zero on
-// any failure.
-
 `timescale 1ns / 1ps
 
 module cal_search_tb;
-  // ---- The timeline, as the architecture states it (cycles of 1 us) ----
+  // the timeline, in cycles of 1 us
   localparam real PERIOD_NS = 1000.0;  // bench clock, 1 MHz
   localparam int PRST_END = 24;        // prst high for the first 24 WAIT cycles
   localparam int WAIT_END = 48;        // first SET at edge 48
@@ -29,8 +9,7 @@ module cal_search_tb;
   localparam int P_AZ = 3, P_HOLD = 5, P_INJ = 6, P_CANCEL = 11;
   localparam int DONE_EDGE = 128;      // 48 + 5 * 16
   localparam int DONE_LIMIT = 130;     // done within 130 cycles of reset
-  // Checks look this long after each clock edge, so that the routed netlist (with cell delays)
-  // passes the same bench as the RTL; an output may move only within it after an edge.
+  // the routed netlist's cell delays must fit in this
   localparam real SETTLE_NS = 20.0;
 
   logic clk = 1'b0;
@@ -51,7 +30,6 @@ module cal_search_tb;
 
   always #(PERIOD_NS / 2.0) clk = ~clk;   // rising edges at 1000 ns * (n + 0.5)
 
-  // ---- Bookkeeping ----
   int failures = 0;       // failed checks, in all
   int case_fail = 0;      // failed checks in the present case
   int cases_passed = 0, cases_failed = 0;
@@ -78,7 +56,7 @@ module cal_search_tb;
     end
   endtask
 
-  // ---- Sequence monitor: edges since reset, and the expected state each half cycle ----
+  // sequence monitor
   int  edges = 0;           // rising edges since rst_n rose (0 while in reset)
   logic running = 1'b0;     // the search timeline applies (not in force mode)
   logic [4:0] trim_prev;
@@ -98,8 +76,7 @@ module cal_search_tb;
 
   always @(clk) last_edge = $realtime;
 
-  // After each rising edge k: prst, inj, done, trim; az and the arming from the falling edge
-  // after k - 1 (they change on falling edges only).
+  // after rising edge k; az and arm from the falling edge after k - 1
   always @(posedge clk) begin
     int k, p, pp, t, lower, decided;
     #(SETTLE_NS);
@@ -119,7 +96,7 @@ module cal_search_tb;
       // hit is held clear through SET, AZ and HOLD whatever cmp does (F2)
       if (p >= 0 && p < P_INJ && dut.hit !== 1'b0)
         fail($sformatf("hit = %b in phase %0d after edge %0d", dut.hit, p, k));
-      // The code changes only at the start of SET, and once more at done.
+      // the code changes only at set, and at done
       if (p == 0) begin
         t = trial_of(k);
         lower = (1 << (4 - t)) - 1;          // bits still to try: clear
@@ -137,7 +114,7 @@ module cal_search_tb;
     trim_prev = trim;
   end
 
-  // After each falling edge, in the cycle that rising edge k began: az and arming.
+  // after each falling edge
   always @(negedge clk) begin
     int k, p;
     #(SETTLE_NS);
@@ -152,13 +129,13 @@ module cal_search_tb;
     end
   end
 
-  // Outputs move only on clock edges (inj also with tpulse once done).
+  // outputs move only on clock edges, and inj with tpulse once done
   always @(az or prst or done or trim or (inj && !done)) begin
     if (running && rst_n && $realtime > last_edge + SETTLE_NS)
       fail("an output moved between clock edges");
   end
 
-  // ---- Stimulus ----
+  // stimulus
   function automatic int expected_code(input real gain_err);
     int c, best;
     best = 0;
@@ -177,7 +154,7 @@ module cal_search_tb;
     chan.cancel_ns = 400.0;
   endtask
 
-  // Reset, release between edges, run the search, and check the code and done's timing.
+  // reset released between edges, as by a slow line
   task automatic run_search(input int expected);
     int n;
     rst_n = 1'b0;
@@ -200,7 +177,7 @@ module cal_search_tb;
     if (trim !== 5'(expected))
       fail($sformatf("code %0d, expected %0d (gain error %+0.1f%%, tp %0.0f ns)",
                      trim, expected, 100.0 * chan.gain_err, chan.tp_ns));
-    // done stays high and the code holds.
+    // done and the code hold
     repeat (20) begin
       @(posedge clk);
       #(SETTLE_NS);
@@ -218,7 +195,7 @@ module cal_search_tb;
     reset_channel();
     trim_prev = 5'd0;
 
-    // Gain errors across the trim range, at the peaking times of ff_hot, tt and ss_cold.
+    // gains across the range at the peaking times of ff_hot, tt and ss_cold
     foreach (gains[i]) begin
       foreach (tps[j]) begin
         reset_channel();
@@ -232,7 +209,7 @@ module cal_search_tb;
       end
     end
 
-    // Every code from 0 to 31: a gain error half a step inside each code's window.
+    // every code, half a step inside its window
     begin_case("every code from 0 to 31");
     for (c = 0; c < 32; c++) begin
       reset_channel();
@@ -243,7 +220,7 @@ module cal_search_tb;
     end
     end_case();
 
-    // F2: comparator high through AZ, released 450 ns into INJECT (before arming).
+    // F2
     reset_channel();
     chan.az_level = 1'b1;
     chan.stale_ns = 450.0;
@@ -258,14 +235,14 @@ module cal_search_tb;
     run_search(expected_code(0.13));
     end_case();
 
-    // F4: a slow comparator trips 2.5 us into INJECT; the bits must still be cleared.
+    // F4
     reset_channel();
     chan.trip_ns = 2500.0;
     chan.gain_err = 0.06;
     begin_case("F4: comparator trips 2.5 us into INJECT");
     run_search(expected_code(0.06));
     end_case();
-    // The decision samples hit as it was 3 us into INJECT: a trip at 3.5 us keeps every bit.
+    // the decision sees hit as it was 3 us into inject
     reset_channel();
     chan.trip_ns = 3500.0;
     chan.gain_err = 0.06;
@@ -273,7 +250,7 @@ module cal_search_tb;
     run_search(31);
     end_case();
 
-    // The cancel step's trip is long (2 us) and must change nothing.
+    // a 2 us trip on the cancel step
     reset_channel();
     chan.cancel_ns = 2000.0;
     chan.gain_err = -0.07;
@@ -281,7 +258,7 @@ module cal_search_tb;
     run_search(expected_code(-0.07));
     end_case();
 
-    // After done, inj follows tpulse.
+    // after done
     begin_case("after done, inj follows tpulse");
     chan.cancel_ns = 0.0;
     repeat (3) begin
@@ -292,7 +269,7 @@ module cal_search_tb;
     end
     end_case();
 
-    // force_en: the search is skipped; trim = force_code, done high, prst and az low.
+    // force_en
     begin_case("force_en applies force_code and skips the search");
     reset_channel();
     rst_n = 1'b0;
@@ -311,7 +288,7 @@ module cal_search_tb;
     force_code = 5'd9;
     #(SETTLE_NS) if (trim !== 5'd9) fail("force mode: trim did not follow force_code");
     end_case();
-    // Releasing force_en starts a full search.
+    // force_en released
     begin_case("force_en released: a full search follows");
     force_en = 1'b0;
     #(SETTLE_NS) if (done !== 1'b0 || prst !== 1'b1) fail("force release: done or prst wrong");
@@ -322,13 +299,13 @@ module cal_search_tb;
         @(posedge clk);
         #(SETTLE_NS) n++;
       end
-      // 2 edges of synchroniser, then the 128 of the timeline
+      // 2 edges of synchroniser, then 128
       if (!done || n > DONE_EDGE + 3) fail($sformatf("search after force release took %0d edges", n));
     end
     if (trim !== 5'(expected_code(0.0))) fail($sformatf("code %0d after force release", trim));
     end_case();
 
-    // A reset in the middle of a search: outputs to their reset values at once, then a new search.
+    // reset in the middle of a search
     begin_case("reset in the middle of a search");
     reset_channel();
     chan.gain_err = 0.06;
@@ -352,7 +329,7 @@ module cal_search_tb;
     $finish;
   end
 
-  // A stuck bench is a failure too.
+  // a stuck bench fails
   initial begin
     #(100_000_000.0);
     $display("FAIL: the bench timed out");

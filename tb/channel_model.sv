@@ -1,29 +1,15 @@
-// channel_model: a behavioural begonia-charge channel and comparator, as cal_search sees them.
-//
-// On inj rising at t0 the calibration charge gives the CR-RC^2 pulse
-//     v(t) = A * x^2 * exp(2 * (1 - x)),   x = (t - t0) / tp,
-// which peaks at A when t - t0 = tp. Normalised to the comparator's threshold (1.0):
-//     A = (1 + gain_err) * K(code) / K0,   K(code) / K0 = 0.85 + 0.30 * code / 31,
-// so K rises with the code and the middle of the range (code 15.5) gives the nominal gain.
-// The comparator output is
-//     cmp(t) = v(t - delay) > 1      (it drops back once the pulse falls under the threshold),
-// with three departures that the search must survive:
-//   - auto-zero: while az is high, and until stale_ns after inj rises, cmp sits at az_level,
-//     the rail that the second stage's offset picks (F2);
-//   - trip_ns > 0: a slow comparator; a pulse over the threshold trips it exactly trip_ns after
-//     inj rises, for 300 ns (F4);
-//   - cancel: when inj falls the threshold returns by the same step, and the comparator trips
-//     for cancel_ns (the reason hit is frozen before inj falls).
-
 `timescale 1ns / 1ps
 
+// the pulse a x^2 exp(2 (1 - x)), x = t / tp, peaks at a; cmp is the pulse over 1 after delay_ns,
+// held at az_level through auto-zero (and stale_ns into inject), tripped for cancel_ns by the
+// cancel step, or tripped once trip_ns after inj when trip_ns > 0
 module channel_model (
     input  logic [4:0] trim,
     input  logic       inj,
     input  logic       az,
     output logic       cmp
 );
-  // Channel and comparator parameters, set by the bench between runs.
+  // set by the bench between runs
   real gain_err  = 0.0;    // gain error before trim (0.13 = +13%)
   real tp_ns     = 1000.0; // peaking time (0.75 to 1.24 us over corners)
   real delay_ns  = 100.0;  // comparator delay
@@ -34,7 +20,7 @@ module channel_model (
 
   localparam real STEP_NS = 5.0;  // time step of the pulse evaluation
 
-  // Peak over threshold at a code.
+  // peak over threshold at a code
   function automatic real peak(input logic [4:0] code);
     return (1.0 + gain_err) * (0.85 + 0.30 * code / 31.0);
   endfunction
@@ -53,7 +39,7 @@ module channel_model (
 
   always_comb cmp = in_az ? az_level : (cmp_stale ? az_level : (cmp_pulse | cmp_cancel));
 
-  // Auto-zero: the level holds from az rising until stale_ns after the next inj rise.
+  // auto-zero level, held until stale_ns after inj rises
   always @(posedge az) begin
     in_az = 1'b1;
     cmp_stale = 1'b1;
@@ -76,7 +62,7 @@ module channel_model (
             #(300.0) cmp_pulse = 1'b0;
           end
         end else begin
-          // Step the pulse until well after its peak (6 tp) or until inj falls.
+          // until 6 tp, or inj falls
           t = 0.0;
           while (t < 6.0 * tp_ns && inj) begin
             #(STEP_NS);

@@ -1,8 +1,6 @@
-# tcltest for tools/lfnoise.tcl, the statistical flicker bound and ENC of the noise bench.
-# Run: tclsh tests/lfnoise.test   (exits non-zero on a failure)
-# The case in tests/cases/lfnoise/ has 1/f spectra from 1 kHz to 1 MHz, so each integral is
-# exact: each input device's flicker P = 1e-10 V^2, a shaper resistor 4e-10 V^2, the leakage's
-# shot noise through |H|^2 1e-10 V^2, gain 1 uV per electron, pair W = L = 10 um.
+# the case's 1/f spectra run 1 kHz to 1 MHz, so each integral is exact: each input device's
+# flicker 1e-10 V^2, a shaper resistor 4e-10 V^2, the leakage's shot noise 1e-10 V^2, gain 1 uV
+# per electron, pair W = L = 10 um
 package require tcltest 2.2
 namespace import ::tcltest::*
 

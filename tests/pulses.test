@@ -1,5 +1,3 @@
-# Tests of tools/pulses.tcl, the least-squares gain and nonlinearity of a list of pulse peaks.
-# Inputs are in tests/cases/pulses/. Run: tclsh tests/pulses.test
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]

@@ -1,23 +1,17 @@
 #!/usr/bin/env tclsh
-# crossings.tcl: runs each block's shortest bench at the crossings of the specification's
-# ranges (the extra corners of benches/crossings.toml), and the linearity bench at trim codes 0
-# and 31 at ss_cold (the shaper amplifier's headroom, design review F5), and writes
-# doc/crossings.md from those runs' values. Outside CI: make crossings.
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set corners {ss_cold_passives_low ff_hot_low_supply ff_cold_passives_high ss_hot_passives_low}
 set benches {channel baseline csa_loop shaper_loop bias_startup noise linearity}
 set out build/crossings
 file delete -force $out
-# A missed row makes signoff sim exit non-zero; it is recorded like the rest. A run that left
-# no values is a failure.
+# a missed row is recorded like the rest; a run that left no values fails
 set missed [catch {exec signoff sim benches/crossings.toml {*}$benches --corner [join $corners ,] --out $out 2>@1} log]
 set csv $out/spec/values.csv
 if {![file readable $csv] || ![regexp -line {^row } $log]} { puts stderr "crossings: signoff sim failed:\n$log"; exit 1 }
 set f [open $csv]; set lines [split [string trim [read $f]] \n]; close $f
 if {[lindex $lines 0] ne "row,where,value,unit,netlist"} { puts stderr "crossings: $csv has another header"; exit 1 }
 
-# The worst value of each row at each corner, by the row's limit in the configuration's table.
 set rows {}
 foreach line [lrange $lines 1 end] {
     lassign [split $line ,] row where value unit netlist

@@ -1,44 +1,4 @@
 #!/usr/bin/env tclsh
-# lfnoise.tcl: the channel's equivalent noise charge (ENC) from the noise bench, with the input
-# pair's flicker term taken at its statistical three-sigma bound.
-#
-# Method (G. I. Wirth et al., "Modeling of statistical low-frequency noise of
-# deep-submicrometer MOSFETs", IEEE Trans. Electron Devices 52(7), 2005):
-#   section III-A: the number of traps in a device is Poisson, with mean
-#       N_i = nt * W_i * L_i * decades                         (traps; nt per um^2 per decade)
-#   the device-to-device spread of its integrated 1/f power P_i is compound Poisson:
-#       sigma_i = P_i * sqrt(kappa / N_i),  kappa = <A^2>/<A>^2 >= 1
-#   section IV: Chebyshev's inequality puts at least 1 - 1/k^2 of devices within k sigma,
-#   so with k = 3 (88.9 %) and independent devices the flicker power is bounded by
-#       bound = sum_i P_i + 3 * sqrt(sum_i sigma_i^2)
-# The other parts are the bench's own integrals of the output noise:
-#       ENC_x = sqrt( integral S_x(f) df ) / g      (electrons rms; g = volts per electron)
-#   series    every CSA and bias device, less the pair's flicker and the reset devices
-#   flicker   the pair's 1/f, at its mean and at the bound
-#   parallel  the leakage's shot noise 2 q I through the bench's transfer |H| = onoise/inoise
-#             (a current source has no noise in ngspice, so it is added here), plus the
-#             continuous-reset device and the power-up switch across Cf
-#   shaper    all the rest: shaper, buffer, bench resistors
-#       ENC   = sqrt(ENC_series^2 + ENC_flicker(bound)^2 + ENC_parallel^2 + ENC_shaper^2)
-#       DR    = 20 log10(50 fC / (q ENC))
-# decades is the band that carries 98 % of the pair's mean flicker power: from the grid point
-# where its running integral passes 1 % to the one where it passes 99 % (at least one decade),
-# unless --decades is given.
-#
-# Inputs, in the folder given by --from (the noise bench writes them there):
-#   noise_spectrum.dat  frequency, onoise_spectrum (V/rtHz at the output), inoise_spectrum (A/rtHz)
-#   noise_devices.dat   frequency and every device's output noise density (ngspice wrdata, with names)
-#   gain.dat            gain_v_per_e = N   (output peak per electron, from the bench's transient)
-#   cells.spice         the netlist that was simulated, for the devices of the cell (csa_core)
-# The devices are found by their nets inside the cell, so the schematic (XM1, XM2 of W 120 in 12
-# fingers) and the extracted layout (24 single-finger devices and dummies under other names)
-# give the same answer: the input pair is every MOS whose gate is `in` or `vref` (each finger
-# is a device with its own Poisson trap count), the reset devices every other MOS with a source
-# or drain on `in`. Dummies have their gates on a supply and count in neither.
-# Prints name = number lines; exits non-zero with a message on any missing or bad input.
-#
-# usage: tclsh tools/lfnoise.tcl --from DIR [--nt 1] [--kappa 2] [--decades D] [--ileak 100e-12]
-#          [--core xcsa.xs.xcore] [--csa {xcsa. xbias.}] [--cell csa_core] [--netlist FILE]
 
 namespace eval lfnoise {
     variable q 1.602176634e-19
@@ -62,7 +22,7 @@ proc lfnoise::readfile {path} {
     return $text
 }
 
-# A wrdata table with a header of names: returns {names rows}, rows a list of number lists.
+# wrdata table with a header of names: {names rows}
 proc lfnoise::table {path} {
     set lines [split [string trim [readfile $path]] \n]
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
@@ -94,7 +54,7 @@ proc lfnoise::column {names rows name path} {
     return $v
 }
 
-# Integral of a power density over frequency, trapezoids in ln f: int S df = int S f dln f.
+# int S df = int S f dln f, trapezoids in ln f
 proc lfnoise::integrate {freq dens} {
     set sum 0.0
     for {set k 1} {$k < [llength $freq]} {incr k} {
@@ -112,7 +72,7 @@ proc lfnoise::squares {v} {
     return $out
 }
 
-# The band (in decades) over which the running integral of a density goes from 1 % to 99 %.
+# decades over which the running integral goes from 1 % to 99 %
 proc lfnoise::band_decades {freq dens} {
     set total [integrate $freq $dens]
     if {$total <= 0} { fail "the pair's flicker noise is zero: no band to count traps in" }
@@ -128,8 +88,7 @@ proc lfnoise::band_decades {freq dens} {
     return [expr {max(1.0, log10($fhi / $flo))}]
 }
 
-# The MOS devices of .subckt CELL in a SPICE netlist: a list of {inst d g s b w l}, w the total
-# width of all fingers. A MOS is a line whose model name holds "fet".
+# {inst d g s b w l} of each MOS in .subckt CELL, w over all fingers
 proc lfnoise::mosfets {path cell} {
     set text [readfile $path]
     regsub -all {\n\+} $text " " text
@@ -159,7 +118,10 @@ proc lfnoise::mosfets {path cell} {
     return $devs
 }
 
-# The statistical bound on the flicker power: P is a list of powers, N of trap counts.
+# G. I. Wirth et al., "Modeling of statistical low-frequency noise of deep-submicrometer
+# MOSFETs", IEEE Trans. Electron Devices 52(7), 2005: each device holds a Poisson count of
+# traps N = nt W L decades (section III-A), its flicker power spreads as sigma = P sqrt(kappa/N),
+# and Chebyshev puts at least 88.9 % of devices under P + 3 sigma (section IV)
 proc lfnoise::bound {P N kappa} {
     set mean 0.0; set var 0.0
     foreach p $P n $N {

@@ -1,8 +1,5 @@
-# One 50 fF cap_mim_m3_1 unit of Cf and Cinj (4.85 um square) from the kit's generator, alone,
-# extracted by Magic with the kit's technology as signoff's pex does it (capacitance only).
-# Prints the capacitance that the extraction puts between the unit's own two plates beside the
-# device, whose model already holds the whole plate-to-plate value.
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tools/mim_extraction.tcl
+# the extraction puts a capacitance between the unit's own plates beside the device, whose
+# model already holds the whole plate-to-plate value
 file mkdir build/mim_extraction
 cd build/mim_extraction
 drc off

@@ -1,18 +1,9 @@
 #!/usr/bin/env bash
-# plots.sh: draws the datasheet's plots into doc/plots/ from runs it makes itself (make plots).
-#   channel_tt.png       the whole channel at tt from power-up: the search, then 5, 25, 45 fC
-#                        pulses and the detector's own 25 fC (bench channel, core extracted)
-#   gain_charge.png      peak over charge from 0.5 to 50 fC at code 16, four corners
-#                        (bench linearity, core extracted)
-#   logic_layout.png     the search logic after the kit's OpenROAD flow (flow/run.sh)
-#   csa_core_layout.png  the drawn core, from its GDS (make doc/plots/csa_core_layout.png)
-# Needs gnuplot and ImageMagick's convert; runs signoff sim and flow/run.sh.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=build/plots
 rm -rf "$out"; mkdir -p "$out" doc/plots
-# A missed row (detector_peak, a tool item on signoff/pending) makes signoff sim exit non-zero;
-# the plots need only the waveforms, whose files are checked below.
+# a missed row makes signoff sim exit non-zero; the plots need only the waveforms
 signoff sim signoff/begonia.toml channel --corner tt --out "$out/channel" > "$out/channel.txt" || true
 signoff sim signoff/begonia.toml linearity --out "$out/linearity" > "$out/linearity.txt" || true
 wave=$out/channel/spec/channel/tt/channel_wave.txt

@@ -1,15 +1,4 @@
 #!/usr/bin/env tclsh
-# pulses.tcl: the channel's transfer from a list of shaped-pulse peaks.
-#
-# Reads a file of lines "charge_fc peak_mv" (a '#' starts a comment) that a bench wrote, fits a
-# least-squares line peak = gain * charge + offset, and prints
-#   gain_mv_fc = the slope, in mV/fC
-#   inl_pct    = the largest distance of a peak from that line, in % of the full scale (--fs, mV)
-# as "name = number" lines for the bench's figures. Which of the two are printed is --print.
-#
-# usage: tclsh tools/pulses.tcl [--print gain|inl|both] [--fs MV] [--prefix NAME_] FILE
-# A missing or empty file, a garbled line, fewer points than the fit needs, or charges that are
-# all equal end it with a message and exit code 1.
 
 proc fail {msg} { puts stderr "pulses: $msg"; exit 1 }
 
