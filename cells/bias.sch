@@ -4,11 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: beta multiplier with start-up; 5 uA units for vbn and vbp, cascode gates, the reset device's current} 0 -860 0 0 0.4 0.4 {}
-T {A beta multiplier on res_high_po with a start-up that turns off, giving the channel's reference gates:
-vbn, the gate of the NMOS unit nfet_01v8 W=2 L=1, and vbp, the gate of the PMOS unit pfet_01v8 W=6 L=1, each carrying 5 uA;
-vbcn, the NMOS cascode gate, about Vgs(unit) + 0.25 V; vbcp, the PMOS cascode gate, about vdd - |Vgs(unit)| - 0.25 V;
-vgf, about 10 nA sourced into csa_core's replica of the reset device.} 0 -810 0 0 0.25 0.25 {}
+T {bias} 0 -860 0 0 0.4 0.4 {}
 C {opin.sym} 3000 -90 0 0 {name=p1 lab=vbn}
 C {opin.sym} 3000 -330 0 0 {name=p2 lab=vbp}
 C {opin.sym} 1780 -360 0 0 {name=p3 lab=vbcn}
@@ -214,66 +210,47 @@ N 2900 -90 3000 -90 {lab=vbn}
 N 2900 -90 2900 -60 {lab=vbn}
 N 2900 0 2900 160 {lab=vss}
 T {MSW: weak pull-up,
-under 0.5 uA at ff_hot} 420 -500 0 0 0.2 0.2 {}
-T {MSI: sense: pulls su
-low at a fraction of
+< 0.5 uA at ff_hot} 420 -500 0 0 0.2 0.2 {}
+T {MSI: sense: su low
+at a fraction of
 the unit current} 430 -250 0 0 0.2 0.2 {}
 T {MSU: kick: sinks
 current from the PMOS
 diode until the loop
 runs} 770 -250 0 0 0.2 0.2 {}
-T {Start-up: with no current nr sits at 0,
-MSI leaves su high and MSU pulls pr down;
-once nr rises past a threshold MSI pulls
-su low and MSU is off.} 340 -10 0 0 0.2 0.2 {}
-T {MP1: PMOS unit mirroring
+T {start-up} 340 -10 0 0 0.2 0.2 {}
+T {MP1: PMOS unit,
 MP2's current into MN1} 770 -500 0 0 0.2 0.2 {}
-T {MN1: the NMOS unit itself:
-its gate, filtered, is vbn} 770 -130 0 0 0.2 0.2 {}
-T {MP2: the PMOS unit itself:
-its gate, filtered, is vbp} 1410 -500 0 0 0.2 0.2 {}
-T {MN2: four units: the 1:4
-ratio sets I*RS = Vov/2} 1420 -260 0 0 0.2 0.2 {}
-T {RS: about 14.3 kohm with
-heads: I*RS = 67 mV gives
-5 uA at tt with MN2's
-body effect} 1420 -110 0 0 0.2 0.2 {}
-T {The multiplier: MN1 and MN2 at 1:4; RS sets
-Vgs1 - Vgs2 = I*RS, so I = 5 uA with Vov near
-0.14 V. nr and pr are the unit diodes' gates;
-vbn and vbp are the same voltages after a
-low-pass filter.} 720 10 0 0 0.2 0.2 {}
-T {MP3: one PMOS unit:
-5 uA into the NMOS
-cascode diode} 1810 -500 0 0 0.2 0.2 {}
-T {MN3: W/L one eighth of
-the unit: gate 0.25 V
-above vbn} 1720 -120 0 0 0.2 0.2 {}
-T {MP4: W/L one quarter of
-the unit: gate about
-0.25 V below vbp} 2020 -420 0 0 0.2 0.2 {}
-T {MN4: one NMOS unit: 5 uA
-out of the PMOS cascode
-diode} 2020 -130 0 0 0.2 0.2 {}
-T {Cascode gates: 5 uA from each mirror into a
-diode eight (NMOS) or four (PMOS) times
-longer than the unit, which sits about
-0.25 V beyond the unit's gate.} 1720 10 0 0 0.2 0.2 {}
-T {MP5: one of four in series at the unit's gate:
-0.42/76 in all gives about 10 nA;
-MP6, MP7, MP8: series, L stops near 20 um,
-the longest the models take} 2440 -520 0 0 0.2 0.2 {}
-T {MFP: the same for
-vbp: about 500 kohm} 2740 -520 0 0 0.2 0.2 {}
+T {MN1: NMOS unit;
+filtered gate: vbn} 770 -130 0 0 0.2 0.2 {}
+T {MP2: PMOS unit;
+filtered gate: vbp} 1410 -500 0 0 0.2 0.2 {}
+T {MN2: four units:
+1:4 sets I*RS = Vov/2} 1420 -260 0 0 0.2 0.2 {}
+T {RS: 14.3 kohm with heads:
+I*RS = 67 mV, 5 uA at tt
+(MN2's body effect)} 1420 -110 0 0 0.2 0.2 {}
+T {beta multiplier: 5 uA,
+Vov near 0.14 V} 720 10 0 0 0.2 0.2 {}
+T {MP3: PMOS unit:
+5 uA into MN3} 1810 -500 0 0 0.2 0.2 {}
+T {MN3: W/L unit / 8:
+gate 0.25 V above vbn} 1720 -120 0 0 0.2 0.2 {}
+T {MP4: W/L unit / 4:
+gate 0.25 V below vbp} 2020 -420 0 0 0.2 0.2 {}
+T {MN4: NMOS unit:
+5 uA out of MP4} 2020 -130 0 0 0.2 0.2 {}
+T {cascode gates} 1720 10 0 0 0.2 0.2 {}
+T {MP5 to MP8: 0.42/76 in series,
+about 10 nA; four, since the
+models stop near L = 20} 2440 -520 0 0 0.2 0.2 {}
+T {MFP: as MFN,
+for vbp} 2740 -520 0 0 0.2 0.2 {}
 T {CFP: 2 pF to vdd, the
-PMOS gates' own reference} 3010 -450 0 0 0.2 0.2 {}
+PMOS gates' reference} 3010 -450 0 0 0.2 0.2 {}
 T {MFN: triode, gate at vdd:
-about 500 kohm, tau 1 us
-with 2 pF} 2740 -280 0 0 0.2 0.2 {}
+about 500 kohm} 2740 -280 0 0 0.2 0.2 {}
 T {CFN: 2 pF: tau about
 1 us with MFN} 3010 -40 0 0 0.2 0.2 {}
-T {Output filters: the unit diodes' noise (flicker above all: they are 2 and 6 um^2) would reach
-every mirror, and through the output buffer's sink the channel's output, where nothing shapes it
-(about 140 e- without them). A long NMOS in triode (about 500 kohm) and 2 pF of MIM put the
-corner near 160 kHz, far under the output buffer's band, while the lines still settle within a
-few us of power-up. No DC current flows: the lines drive gates only.} 2030 30 0 0 0.2 0.2 {}
+T {output filters: without them the unit diodes' flicker reaches the output unshaped
+through the buffer's sink (about 140 e-); corner near 160 kHz, settled a few us after power-up} 2030 30 0 0 0.2 0.2 {}

@@ -4,12 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {buffer: nfet_01v8_lvt source follower with an nfet_01v8 current-sink load, 20 uA} 0 -400 0 0 0.4 0.4 {}
-T {Drives the comparator's input capacitor (about 0.5 pF) and the pad or bench load (1 pF).
-M1's body is tied to its source (a p-well over deep n-well): no body effect, gain gm/(gm + gds).
-The input idles at vbl = 0.70 V, so the idle output is 0.70 V - Vgs. 20 uA, not more: the sink
-sits near its knee at the idle output, and more current there lowers the output and makes the
-gain rise with the pulse (+0.19 % at 500 mV with 40 uA, 0.05 % here).} 0 -350 0 0 0.25 0.25 {}
+T {buffer} 0 -400 0 0 0.4 0.4 {}
+T {20 uA, not more: the sink sits near its knee at the idle output, and more current makes the
+gain rise with the pulse (+0.19 % at 500 mV with 40 uA, 0.05 % here)} 0 -350 0 0 0.25 0.25 {}
 C {ipin.sym} 120 -60 0 0 {name=p1 lab=in}
 C {opin.sym} 560 20 0 0 {name=p2 lab=out}
 C {ipin.sym} 120 100 0 0 {name=p3 lab=vbn}
@@ -34,9 +31,9 @@ N 300 20 560 20 {lab=out}
 N 120 100 260 100 {lab=vbn}
 N 300 100 300 130 {lab=vss}
 N 300 130 300 220 {lab=vss}
-T {M1: deep weak inversion at 20 uA: Vgs 0.43 to
-0.49 V, idle output 0.21 V or more at ss_cold;
-gm about 0.6 mS, 60 MHz into 1.5 pF} 380 -120 0 0 0.2 0.2 {}
-T {M2: 4 vbn units, 20 uA at the unit's Vdsat
-(0.12 V at ss_cold, 0.16 V at ff_hot);
-slews 13 V/us down into 1.5 pF} 380 80 0 0 0.2 0.2 {}
+T {M1: body on source (deep n-well): no body effect;
+weak inversion: Vgs 0.43 to 0.49 V, idle out
+>= 0.21 V at ss_cold; gm 0.6 mS, 60 MHz into 1.5 pF} 380 -120 0 0 0.2 0.2 {}
+T {M2: 4 vbn units: 20 uA, Vdsat 0.12 V
+(ss_cold) to 0.16 V (ff_hot);
+13 V/us down into 1.5 pF} 380 80 0 0 0.2 0.2 {}

@@ -4,11 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {comparator: auto-zeroed, charge-summing, rail-to-rail output} -200 -1010 0 0 0.5 0.5 {}
-T {Cc (CC1, CC2) from in, the channel output, and Cc' (CT1 to CT3) from thr (vcal_sw, which falls by the calibration step) meet on the
-summing node s, so a parasitic there scales both and the trip stays at step x Cc'/Cc. While az is high the first stage is closed in unity gain:
-s sits at its own trip point and both capacitors store the baselines. Then two continuous-time gain stages and two inverters give a rail-to-rail
-out that rises once the pulse exceeds step x Cc'/Cc (s up, o1 down, o2 up, o3 down, out up).} -200 -950 0 0 0.25 0.25 {}
+T {comparator} -200 -1010 0 0 0.5 0.5 {}
+T {Cc from in and Cc' from thr meet on s: a parasitic there scales both, so the trip stays at step x Cc'/Cc} -200 -950 0 0 0.25 0.25 {}
 C {ipin.sym} 500 -340 0 0 {name=p1 lab=in}
 C {ipin.sym} 500 -280 0 0 {name=p2 lab=thr}
 C {ipin.sym} 160 -380 0 0 {name=p3 lab=az}
@@ -36,8 +33,8 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {PMOS unit diode: the
-gate of the stage loads} -200 -810 0 0 0.25 0.25 {}
+T {PMOS unit diode:
+the loads' gate} -200 -810 0 0 0.25 0.25 {}
 N -20 -630 -20 -700 {lab=vdd}
 N -20 -600 -110 -600 {lab=vdd}
 C {lab_pin.sym} -110 -600 0 0 {name=l1 lab=vdd}
@@ -70,8 +67,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {inverter for the
-complement of az} 200 -810 0 0 0.25 0.25 {}
+T {az inverter} 200 -810 0 0 0.25 0.25 {}
 N 320 -630 320 -700 {lab=vdd}
 N 320 -600 410 -600 {lab=vdd}
 C {lab_pin.sym} 410 -600 0 1 {name=l4 lab=vdd}
@@ -111,9 +107,9 @@ MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
-T {Cc, first of two
-206 fF units (kit model): 4 mV
-at in moves s by 2 mV} 560 -240 0 0 0.2 0.2 {}
+T {Cc: 2 x 206 fF (kit
+model): 4 mV at in
+moves s by 2 mV} 560 -240 0 0 0.2 0.2 {}
 N 600 -430 600 -460 {lab=s}
 N 600 -370 600 -340 {lab=in}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -400 0 0 {name=CC2
@@ -135,8 +131,7 @@ MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
-T {Cc', first unit, equal
-in shape to Cc's} 920 -240 0 0 0.2 0.2 {}
+T {Cc': units as Cc's} 920 -240 0 0 0.2 0.2 {}
 N 960 -430 960 -460 {lab=s}
 N 960 -370 960 -280 {lab=thr}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -400 0 0 {name=CT2
@@ -156,11 +151,10 @@ MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
-T {2.6 fF trim: Cc'/Cc
-= 1.0064, the trip half
-a trim step above the
-step, so the search
-centres} 1280 -240 0 0 0.2 0.2 {}
+T {2.6 fF: Cc'/Cc = 1.0064,
+trip half a trim step
+above the step, so the
+search centres} 1280 -240 0 0 0.2 0.2 {}
 N 1320 -430 1320 -460 {lab=s}
 N 1320 -370 1320 -280 {lab=thr}
 N 500 -280 960 -280 {lab=thr}
@@ -178,8 +172,8 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {auto-zero switch, minimum size:
-its charge moves s by about 0.25 mV} 1440 -580 0 0 0.2 0.2 {}
+T {auto-zero switch, minimum:
+its charge moves s 0.25 mV} 1440 -580 0 0 0.2 0.2 {}
 N 1500 -440 1520 -440 {lab=az}
 C {lab_pin.sym} 1500 -440 0 0 {name=l8 lab=az}
 N 1560 -440 1650 -440 {lab=vss}
@@ -192,8 +186,8 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {complementary half: cancels part
-of the NMOS's charge injection} 1440 -230 0 0 0.2 0.2 {}
+T {PMOS half: cancels part
+of the NMOS's charge} 1440 -230 0 0 0.2 0.2 {}
 N 1500 -320 1520 -320 {lab=azb}
 C {lab_pin.sym} 1500 -320 0 0 {name=l10 lab=azb}
 N 1560 -320 1650 -320 {lab=vdd}
@@ -234,9 +228,8 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {common source at the unit size:
-gm about 60 uS at 5 uA, gain
-about 40 dB} 1640 -20 0 0 0.25 0.25 {}
+T {unit size: gm 60 uS
+at 5 uA, gain 40 dB} 1640 -20 0 0 0.25 0.25 {}
 N 1740 -130 1740 -40 {lab=vss}
 N 1740 -160 1830 -160 {lab=vss}
 C {lab_pin.sym} 1830 -160 0 1 {name=l15 lab=vss}
@@ -264,10 +257,9 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {copy of M1, biased by stage 1's
-output at the same current: with
-az closed o2 sits near its own
-high-gain point} 1960 -20 0 0 0.25 0.25 {}
+T {M1's copy on o1: with az
+closed o2 sits near its
+own high-gain point} 1960 -20 0 0 0.25 0.25 {}
 N 2040 -130 2040 -40 {lab=vss}
 N 2040 -160 2130 -160 {lab=vss}
 C {lab_pin.sym} 2130 -160 0 1 {name=l18 lab=vss}
@@ -281,9 +273,9 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {long first inverter: a few uA
-of crowbar current at most
-while o2 rests mid-rail} 2320 -810 0 0 0.25 0.25 {}
+T {long: a few uA of crowbar
+at most while o2 rests
+mid-rail} 2320 -810 0 0 0.25 0.25 {}
 N 2340 -630 2340 -700 {lab=vdd}
 N 2340 -600 2430 -600 {lab=vdd}
 C {lab_pin.sym} 2430 -600 0 1 {name=l20 lab=vdd}
@@ -315,9 +307,9 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {output driver: drives a
-flop input and the wire
-to the logic} 2620 -810 0 0 0.25 0.25 {}
+T {driver: a flop input
+and the wire to
+the logic} 2620 -810 0 0 0.25 0.25 {}
 N 2640 -630 2640 -700 {lab=vdd}
 N 2640 -600 2730 -600 {lab=vdd}
 C {lab_pin.sym} 2730 -600 0 1 {name=l23 lab=vdd}

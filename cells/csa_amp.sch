@@ -4,14 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {csa_amp: folded cascode with a cascoded PMOS mirror load, and a PMOS lvt follower that drives the CR} 0 -900 0 0 0.4 0.4 {}
-T {The charge amplifier's gain stage and output follower. MT feeds csa_core's input pair on tail; the pair's drains return
-on fold_p and fold_n to the NMOS folding sinks (each 11 strips of two vbn unit devices in series, 24 uA: the pair's 20 uA
-plus 4 uA for the cascode branch). The cascodes MC1, MC2 take their gate vcn from the local diode MPB, MCB, not from
-vbcn: hiz idles at vref + 30 mV = 0.37 V, and vbcn would put the folding nodes so high that MC1 leaves saturation.
-The cascoded PMOS mirror (MP1..MP4, gates of MP1 and MP2 on md: a low-voltage cascode mirror) returns fold_n's signal
-to hiz, so the stage's transconductance is the whole gm of one input device. MFO follows hiz onto out, which drives the
-shaper's CR (Cd); CC at hiz sets the loop's crossover well below the folding and mirror poles for 0.5 to 2 pF detectors.} 0 -850 0 0 0.25 0.25 {}
+T {csa_amp} 0 -900 0 0 0.4 0.4 {}
 C {iopin.sym} 480 -360 0 0 {name=p1 lab=tail}
 C {iopin.sym} 1380 -130 0 0 {name=p2 lab=fold_p}
 C {iopin.sym} 820 -130 0 1 {name=p3 lab=fold_n}
@@ -199,50 +192,42 @@ N 1980 -330 2100 -330 {lab=out}
 N 1980 -170 1980 240 {lab=vss}
 T {vbcn: not used;
 MC1, MC2 take vcn} 0 -280 0 0 0.2 0.2 {}
-T {MPB: one PMOS unit: 5 uA
-into the local cascode-gate
-diode} 220 -410 0 0 0.2 0.2 {}
-T {MCB: local cascode-gate diode, 5 uA at
-2.5 times the unit's density: Vgs(MCB) -
-Vgs(MC1) puts the folding nodes at 0.17
-to 0.23 V, Vdsat of the sinks plus 0.05 V,
-at every corner (vbcn, about 0.25 V above
-the unit, would leave MC1 in triode at
-hiz = 0.37 V)} 220 100 0 0 0.2 0.2 {}
+T {MPB: PMOS unit:
+5 uA into MCB} 220 -410 0 0 0.2 0.2 {}
+T {MCB: cascode-gate diode, 5 uA at 2.5 x
+the unit's density: folding nodes at 0.17
+to 0.23 V, the sinks' Vdsat + 0.05 V, at
+every corner; vbcn would leave MC1 in
+triode at hiz = 0.37 V} 220 100 0 0 0.2 0.2 {}
 T {MT: 8 vbp units: 40 uA,
-20 uA for each input device} 360 -320 0 0 0.2 0.2 {}
-T {MP1: one PMOS unit (5 uA):
-mirror input, gate tied to md} 560 -490 0 0 0.2 0.2 {}
-T {MP3: cascode of MP1 (vbcp), four
-times the unit W/L: its lower |Vgs|
-gives MP1 0.25 V, above its Vdsat} 560 -300 0 0 0.2 0.2 {}
+20 uA an input device} 360 -320 0 0 0.2 0.2 {}
+T {MP1: PMOS unit, 5 uA:
+mirror input, gate on md} 560 -490 0 0 0.2 0.2 {}
+T {MP3: cascode on vbcp, 4 x the
+unit W/L: its lower |Vgs| gives
+MP1 0.25 V, above its Vdsat} 560 -300 0 0 0.2 0.2 {}
 T {MC2: MC1's twin on the mirror side} 560 -180 0 0 0.2 0.2 {}
 T {MS2A: MS1A's twin on fold_n} 560 -40 0 0 0.2 0.2 {}
 T {MS2B: MS1B's twin} 560 80 0 0 0.2 0.2 {}
-T {MP2: one PMOS unit (5 uA):
-mirror output, the load of hiz} 1440 -490 0 0 0.2 0.2 {}
-T {MP4: MP3's twin: the load of hiz,
+T {MP2: PMOS unit, 5 uA:
+mirror output, hiz's load} 1440 -490 0 0 0.2 0.2 {}
+T {MP4: MP3's twin:
 output resistance gm ro^2} 1440 -390 0 0 0.2 0.2 {}
-T {MC1: 4 uA at one sixth of the unit's
-density: weak inversion, Vdsat 0.06 to
-0.09 V, so it stays saturated with hiz
-at 0.37 V; L = 2 for gm ro 50 to 80} 1440 -240 0 0 0.2 0.2 {}
-T {MS1A: fold_p sink, upper half: 11 vbn
-unit strips (W 2, L 1) in series with
-MS1B carry 24 uA (20 uA of M1 + 4 uA for
-the cascode); the series pair keeps the
-unit density, so Vdsat stays that of the
-unit, and raises ro about threefold for A0} 1440 -100 0 0 0.2 0.2 {}
-T {MS1B: fold_p sink, lower half
-(triode): degenerates MS1A} 1440 60 0 0 0.2 0.2 {}
-T {CC: about 0.3 pF at hiz:
-crossover near 10 MHz at
-Cdet = 0.5 pF, PM >= 60 deg} 1780 -130 0 0 0.2 0.2 {}
+T {MC1: 4 uA at the unit's density / 6:
+Vdsat 0.06 to 0.09 V, saturated with
+hiz at 0.37 V; L 2 for gm ro 50 to 80} 1440 -240 0 0 0.2 0.2 {}
+T {MS1A: fold_p sink, 11 vbn unit strips
+in series with MS1B: 24 uA (M1's 20 uA
++ 4 uA of cascode); the unit's density
+and Vdsat, ro about x3 for A0} 1440 -100 0 0 0.2 0.2 {}
+T {MS1B: lower half, triode:
+degenerates MS1A} 1440 60 0 0 0.2 0.2 {}
+T {CC: 0.3 pF: crossover
+near 10 MHz at Cdet
+0.5 pF, PM >= 60 deg} 1780 -130 0 0 0.2 0.2 {}
 T {MFS: 6 vbp units: 30 uA,
 slews 2 pF at 15 V/us} 2000 -420 0 0 0.2 0.2 {}
-T {MFO: lvt follower, body to source
-(own n-well): no body effect; L = 1
-keeps gds small, gain 0.98; W 180
-(weak inversion) lowers |Vgs| so out
-stays under 1.51 V at 50 fC, 1.7 V
-and -20 C} 2000 -140 0 0 0.2 0.2 {}
+T {MFO: lvt, body on source (own
+n-well): no body effect; L 1: small
+gds, gain 0.98; W 180, weak inversion:
+out under 1.51 V at 50 fC, 1.7 V, -20 C} 2000 -140 0 0 0.2 0.2 {}

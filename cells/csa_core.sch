@@ -4,12 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {csa_core: PMOS input pair, Cf = Cinj = 100 fF (2 x 50 fF MIM units each), continuous reset MF with its replica, power-up switch} 0 -880 0 0 0.4 0.4 {}
-T {The charge-sensitive amplifier's input and feedback network, the part that is drawn. M1 and M2 take their 40 uA from tail
-(csa_amp's MT) and return it to csa_amp's folding sinks on fold_p and fold_n; out is csa_amp's high-impedance node hiz.
-Cf (CF1, CF2) has its bottom plate on out (driven), Cinj (CI1, CI2) on vcal_sw: the same 50 fF units, so the gain 1/Cf
-and the test charge Cinj x step are ratio-matched. MF, biased by its diode-connected replica MFR, is the continuous
-reset; MRST discharges Cf at power-up. Keep in short and away from out and vcal_sw.} 0 -830 0 0 0.25 0.25 {}
+T {csa_core} 0 -880 0 0 0.4 0.4 {}
+T {layout: keep in short and away from out and vcal_sw} 0 -830 0 0 0.25 0.25 {}
 C {iopin.sym} 40 0 0 1 {name=p1 lab=in}
 C {iopin.sym} 1440 -500 0 0 {name=p2 lab=out}
 C {ipin.sym} 1080 0 0 1 {name=p3 lab=vref}
@@ -117,27 +113,21 @@ N 580 30 580 100 {lab=fold_p}
 N 500 100 580 100 {lab=fold_p}
 N 940 30 940 100 {lab=fold_n}
 N 940 100 1020 100 {lab=fold_n}
-T {MF: W/L = 0.42, 1/100 of MFR: I0 200 pA
-at tt; the undershoot after a pulse grows
-with I0 less the leakage; L = 1 keeps MFR
-small} 440 -630 0 0 0.2 0.2 {}
-T {CF1: 50.0 fF unit at tt by a one-device
-.ac run of the kit model; Cf = two units
-= 100 fF: 10 mV/fC} 700 -630 0 0 0.2 0.2 {}
-T {CF2: second 50 fF unit of Cf} 960 -630 0 0 0.2 0.2 {}
-T {MRST: minimum device: discharges Cf at
-power-up; off it sees Vgs = -0.35 V,
-so it leaks nothing} 1180 -630 0 0 0.2 0.2 {}
-T {MFR: W/L = 42, 100 x MF: turns the bias
-current (14 to 33 nA over corners) into
-MF's gate voltage, so I0 is 135 to 330 pA,
-above the 100 pA leakage; same L and source
-node as MF, so I0 tracks; its 0.36 pF gate
-charges within about 25 us of power-up} 20 -630 0 0 0.2 0.2 {}
-T {CI1, CI2: 50 fF units of Cinj, the same
-shape as Cf's: 40 fC = 100 fF x 400 mV} 40 -70 0 0 0.2 0.2 {}
-T {M1: 20 uA: gm 310 to 410 uS over corners (>= 250 uS
-at 85 C), moderate inversion; 60 um2 gate: the pair's
-1/f bound within 60 e-; Cgg 0.23 pF adds to Ctot} 380 150 0 0 0.2 0.2 {}
-T {M2: M1's twin on vref: equal gm
-and equal 1/f area} 860 150 0 0 0.2 0.2 {}
+T {MF: W/L 0.42, MFR / 100: I0 200 pA at
+tt; the undershoot grows with I0 less
+the leakage; L 1 keeps MFR small} 440 -630 0 0 0.2 0.2 {}
+T {CF1: 50.0 fF at tt (kit model, .ac);
+Cf = 2 units = 100 fF: 10 mV/fC} 700 -630 0 0 0.2 0.2 {}
+T {CF2: Cf's second unit} 960 -630 0 0 0.2 0.2 {}
+T {MRST: minimum: clears Cf at power-up;
+off at Vgs = -0.35 V, so no leakage} 1180 -630 0 0 0.2 0.2 {}
+T {MFR: W/L 42, 100 x MF: 14 to 33 nA
+gives I0 135 to 330 pA, above the 100 pA
+leakage; L and source as MF's, so I0
+tracks; 0.36 pF gate, 25 us at power-up} 20 -630 0 0 0.2 0.2 {}
+T {CI1, CI2: Cinj, Cf's units:
+40 fC = 100 fF x 400 mV} 40 -70 0 0 0.2 0.2 {}
+T {M1: 20 uA: gm 310 to 410 uS (>= 250 uS at
+85 C); 60 um2: the pair's 1/f bound within
+60 e-; Cgg 0.23 pF adds to Ctot} 380 150 0 0 0.2 0.2 {}
+T {M2: M1's twin on vref} 860 150 0 0 0.2 0.2 {}

@@ -4,14 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {injsw: NMOS 2:1 mux: fast edge onto vcal_lo when inj is high, slow but stiff return to vcal_hi} 0 -520 0 0 0.4 0.4 {}
-T {vcal_sw drives the injection capacitor and the comparator's threshold capacitor. inj high selects vcal_lo through
-a strong gate (the fast falling edge that injects the test charge). inj low returns vcal_sw to vcal_hi through a strong
-NMOS whose gate hg rises slowly (MGP starved into the gate capacitor MGC), so the cancel step rises over about 1 us and
-the shaper's negative pulse stays small (design review F5); in idle vcal_sw is held stiffly at vcal_hi, since the
-comparator's auto-zero switch kicks it through Cc' and a weak return path would inject that kick into the CSA.
-The levels sit low in the supply (vcal_hi 0.6 V, vcal_lo 0.1 to 0.6 V), where an NMOS switch is strong at every
-corner: at 1.0 V both an NMOS and a PMOS are nearly off at ss_cold, and vcal_sw would float.} 0 -470 0 0 0.25 0.25 {}
+T {injsw} 0 -520 0 0 0.4 0.4 {}
+T {NMOS only: at 0.1 to 0.6 V an NMOS is strong at every corner; at 1.0 V both kinds are nearly off at ss_cold} 0 -470 0 0 0.25 0.25 {}
 C {ipin.sym} 720 60 0 0 {name=p1 lab=vcal_hi}
 C {ipin.sym} 720 120 0 0 {name=p2 lab=vcal_lo}
 C {ipin.sym} 40 -70 0 0 {name=p3 lab=inj}
@@ -69,15 +63,15 @@ N 800 -110 800 60 {lab=vcal_hi}
 N 720 60 800 60 {lab=vcal_hi}
 N 1100 -110 1100 120 {lab=vcal_lo}
 N 720 120 1100 120 {lab=vcal_lo}
-T {MGP: starved pull-up, about 3 uA into
-1.3 pF: hg crosses vcal_hi + Vt in about 1 us} 300 -250 0 0 0.2 0.2 {}
-T {MGN: fast pull-down: opens the return
-path within a few ns of inj} 300 60 0 0 0.2 0.2 {}
-T {MGC: gate capacitor, about 1 pF in
-inversion; sets the return ramp} 330 -50 0 0 0.2 0.2 {}
-T {MHN: about 1.5 kohm at vcal_hi = 0.6 V
-with its gate at vdd, even at ss_cold:
-the comparator's kick settles in ns} 820 -60 0 0 0.2 0.2 {}
-T {MLN: about 2 kohm on: settles 0.6 pF
-in 10 ns; L = 0.5 um cuts its off
-leakage at 85 C} 1140 -60 0 0 0.2 0.2 {}
+T {MGP: starved, 3 uA into 1.3 pF: hg crosses
+vcal_hi + Vt in 1 us, so the cancel step
+is slow and the shaper's undershoot small} 300 -250 0 0 0.2 0.2 {}
+T {MGN: opens the return
+path within ns of inj} 300 60 0 0 0.2 0.2 {}
+T {MGC: about 1 pF in inversion:
+the return ramp} 330 -50 0 0 0.2 0.2 {}
+T {MHN: 1.5 kohm at 0.6 V, even at
+ss_cold: the auto-zero kick through
+Cc' settles in ns, not into the CSA} 820 -60 0 0 0.2 0.2 {}
+T {MLN: 2 kohm: 0.6 pF in 10 ns;
+L 0.5 cuts its leakage at 85 C} 1140 -60 0 0 0.2 0.2 {}

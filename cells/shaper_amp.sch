@@ -4,12 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {shaper_amp: the shaper's two-stage Miller op-amp, 110 uA} -200 -1010 0 0 0.5 0.5 {}
-T {Used non-inverting with the trim ladder, K = 4.3 to 5.8: its feedback factor, 0.17 to 0.23, sets the compensation.
-First stage: pfet_01v8_lvt pair, bodies on the tail, NMOS mirror load; the lvt pair holds vbl = 0.70 V +- 50 mV
-inside the input range at ss_cold, 1.7 V. Second stage: nfet_01v8 common source with a low-Vdsat pfet_01v8 load,
-so out reaches 1.52 V at 1.7 V and pulls down to 0.05 V on the cancel pulse. CC with RZ larger than 1/gm6
-puts the zero in the left half-plane. Bias: 10 uA from vbn into a PMOS diode; tail 40 uA, output 60 uA.} -200 -950 0 0 0.25 0.25 {}
+T {shaper_amp} -200 -1010 0 0 0.5 0.5 {}
 C {ipin.sym} 680 -420 0 1 {name=p1 lab=inp}
 C {ipin.sym} 160 -420 0 0 {name=p2 lab=inn}
 C {opin.sym} 1320 -380 0 0 {name=p3 lab=out}
@@ -32,8 +27,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 T {PMOS diode, 10 uA at W/L 50:
-Vdsat under 0.1 V over the corners
-for the mirrors it feeds} -200 -810 0 0 0.25 0.25 {}
+its mirrors' Vdsat under 0.1 V} -200 -810 0 0 0.25 0.25 {}
 N -20 -630 -20 -700 {lab=vdd}
 N -20 -600 -110 -600 {lab=vdd}
 C {lab_pin.sym} -110 -600 0 0 {name=l1 lab=vdd}
@@ -66,9 +60,9 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {tail 40 uA (4 x MB2); Vdsat 0.09 V:
-it keeps 0.27 V at ss_cold, 1.7 V
-with the inputs at vbl} 300 -810 0 0 0.25 0.25 {}
+T {tail 40 uA (4 x MB2), Vdsat 0.09 V:
+keeps 0.27 V at ss_cold, 1.7 V,
+inputs at vbl} 300 -810 0 0 0.25 0.25 {}
 N 420 -630 420 -700 {lab=vdd}
 N 420 -600 510 -600 {lab=vdd}
 C {lab_pin.sym} 510 -600 0 1 {name=l4 lab=vdd}
@@ -86,9 +80,8 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {matches M1; its gate capacitance
-at inn (about 0.1 pF) and the
-ladder's tap resistance make
+T {as M1; 0.1 pF at inn and
+the ladder's tap resistance:
 a pole near 40 MHz} 20 -380 0 0 0.25 0.25 {}
 N 160 -420 240 -420 {lab=inn}
 N 280 -450 280 -480 {lab=tail}
@@ -102,9 +95,9 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {lvt pair at 20 uA: gm 0.24 mS; |Vgs| 0.48 to 0.73 V
-keeps the tail saturated at vbl + 50 mV, ss_cold;
-L = 1 for gain (gds 4 uS)} 620 -560 0 0 0.25 0.25 {}
+T {lvt, bodies on the tail, 20 uA: gm 0.24 mS;
+|Vgs| 0.48 to 0.73 V keeps the tail saturated
+at vbl + 50 mV, ss_cold; L 1: gds 4 uS} 620 -560 0 0 0.25 0.25 {}
 N 600 -420 680 -420 {lab=inp}
 N 560 -450 560 -480 {lab=tail}
 N 560 -420 460 -420 {lab=tail}
@@ -122,10 +115,9 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {mirror diode at 20 uA; L = 8: the
-NMOS flicker falls as 1/L^2 (27 e-
-instead of 70 e- at L = 2); W/L 2
-keeps d under 1.0 V at ff_hot} 130 -20 0 0 0.25 0.25 {}
+T {mirror diode, 20 uA; L 8: flicker
+falls as 1/L^2 (27 e-, 70 e- at L 2);
+W/L 2: d under 1.0 V at ff_hot} 130 -20 0 0 0.25 0.25 {}
 N 280 -130 280 -40 {lab=vss}
 N 280 -160 190 -160 {lab=vss}
 C {lab_pin.sym} 190 -160 0 0 {name=l7 lab=vss}
@@ -139,8 +131,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {mirror output,
-matches M3} 480 -20 0 0 0.25 0.25 {}
+T {as M3} 480 -20 0 0 0.25 0.25 {}
 N 560 -130 560 -40 {lab=vss}
 N 560 -160 650 -160 {lab=vss}
 C {lab_pin.sym} 650 -160 0 1 {name=l8 lab=vss}
@@ -171,9 +162,9 @@ mult=1
 model=res_high_po
 spiceprefix=X
 }
-T {about 8 kohm, 3 x 1/gm6: its
-zero near 14 MHz adds the lead
-that the inn pole takes away} 990 -440 0 0 0.25 0.25 {}
+T {8 kohm, 3 x 1/gm6: a left-half-plane
+zero near 14 MHz, the lead that
+the inn pole takes away} 990 -440 0 0 0.25 0.25 {}
 N 820 -400 790 -400 {lab=vss}
 C {lab_pin.sym} 790 -400 0 0 {name=l11 lab=vss}
 N 840 -430 840 -460 {lab=out}
@@ -186,8 +177,8 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {output load 60 uA (6 x MB2);
-Vdsat 0.09 V, so out reaches
+T {60 uA (6 x MB2), Vdsat
+0.09 V: out reaches
 vdd - 0.18 V} 1060 -810 0 0 0.25 0.25 {}
 N 1220 -630 1220 -700 {lab=vdd}
 N 1220 -600 1310 -600 {lab=vdd}
@@ -207,8 +198,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {3 x M3: 60 uA with x at the mirror's
-level, so no systematic offset; gm about
-0.4 mS, second pole above 20 MHz with CC} 1060 -20 0 0 0.25 0.25 {}
+level: no systematic offset; gm 0.4 mS,
+second pole above 20 MHz} 1060 -20 0 0 0.25 0.25 {}
 N 1220 -130 1220 -40 {lab=vss}
 N 1220 -160 1310 -160 {lab=vss}
 C {lab_pin.sym} 1310 -160 0 1 {name=l14 lab=vss}

@@ -4,19 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {trim_ladder: the shaper's gain trim, a 32-tap res_high_po string with a 5-level CMOS switch tree} -400 -1330 0 0 0.5 0.5 {}
-T {A res_high_po string from top (the amp's output) to bot (vbl), with 32 taps spaced evenly in beta = 1/K about 1/K0:
-    beta(code) = (1 + s (16 - code)) / K0,   s = 0.30 / 31,   K0 = 4.92,   K(code) = 1 / beta(code)
-so K(16) = K0 (the middle code, where the search starts), K(0) = 0.866 K0, K(31) = 1.170 K0, and each step is s beta(16) / beta(code):
-0.84 % at code 0 to 1.13 % at code 31. Total Rtot = 150 kohm: 5 uA of load at the top of the swing, tap resistance under 25 kohm for noise.
-RTOP = (1 - beta(0)) Rtot, each of the 31 steps (s / K0) Rtot, RBOT = beta(31) Rtot. K0 is set by the shaper's step bench so that the chain gives 10 mV/fC.
-The lengths follow from the kit's res_high_po, R = rsh (L + 0.247) / (W - 0.001) + rhead / (W + 0.155) with rsh = 317.4 ohm/sq and
-rhead = 345.8 ohm um, so L = (R - rhead / (W + 0.155)) (W - 0.001) / rsh - 0.247. The steps are wide (W = 5), so their own heads are
-a small part of each; top and bottom are long W = 1 strips.
-The tree (t4 the MSB) joins tap(code) to tap, the amp's inverting input. Level i joins each pair of nodes by bit t_i: the even node of a pair
-when t_i = 0, the odd one when t_i = 1. No current flows through the closed path, so its resistance sets no gain. Each level's NMOS and PMOS
-halves are one bussed instance each: switch k passes node k of the level's input bus to node k/2 of its output; the gates alternate
-t_ib, t_i on the NMOS and t_i, t_ib on the PMOS, so the even switches close when t_i = 0.} -400 -1270 0 0 0.25 0.25 {}
+T {trim_ladder} -400 -1330 0 0 0.5 0.5 {}
+T {taps even in beta = 1/K: beta(code) = (1 + s (16 - code)) / K0, s = 0.30 / 31, K0 = 4.92, set for 10 mV/fC in the shaper's step bench
+Rtot 150 kohm: 5 uA of load at the top of the swing, taps under 25 kohm for noise
+L = (R - rhead / (W + 0.155)) (W - 0.001) / rsh - 0.247, rsh 317.4 ohm/sq, rhead 345.8 ohm um (the kit's res_high_po)
+switch k of a level passes node k to node k/2; gates alternate t_ib, t_i on the NMOS and t_i, t_ib on the PMOS, so the even ones close at t_i = 0} -400 -1270 0 0 0.25 0.25 {}
 C {ipin.sym} -120 -880 0 0 {name=p1 lab=top}
 C {ipin.sym} -120 -340 0 0 {name=p2 lab=bot}
 C {opin.sym} 2650 -570 0 0 {name=p3 lab=tap}
@@ -36,8 +28,8 @@ mult=1
 model=res_high_po
 spiceprefix=X
 }
-T {top part, 114.8 kohm:
-(1 - beta(0)) of the total} 150 -830 0 0 0.25 0.25 {}
+T {RTOP: 114.8 kohm,
+(1 - beta(0)) Rtot} 150 -830 0 0 0.25 0.25 {}
 N -20 -800 -60 -800 {lab=vss}
 C {lab_pin.sym} -60 -800 0 0 {name=l1 lab=vss}
 N 0 -770 0 -740 {lab=n[0]}
@@ -50,9 +42,8 @@ mult=1
 model=res_high_po
 spiceprefix=X
 }
-T {31 equal steps, RS[c] from n[c] to n[c+1]:
-295 ohm each, s / K0 of the total,
-wide so each step is mostly body} 150 -660 0 0 0.25 0.25 {}
+T {RS[c], n[c] to n[c+1]: 295 ohm,
+(s / K0) Rtot; W 5: heads a small part} 150 -660 0 0 0.25 0.25 {}
 N -20 -630 -60 -630 {lab=vss}
 C {lab_pin.sym} -60 -630 0 0 {name=l3 lab=vss}
 N 0 -660 0 -690 {lab=n[0:30] bus=true}
@@ -68,8 +59,8 @@ mult=1
 model=res_high_po
 spiceprefix=X
 }
-T {bottom part, 26.1 kohm:
-beta(31) of the total} 150 -490 0 0 0.25 0.25 {}
+T {RBOT: 26.1 kohm,
+beta(31) Rtot} 150 -490 0 0 0.25 0.25 {}
 N -20 -460 -60 -460 {lab=vss}
 C {lab_pin.sym} -60 -460 0 0 {name=l6 lab=vss}
 N 0 -490 0 -520 {lab=n[31]}
@@ -85,8 +76,8 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {the five bit inverters:
-small, they drive only
+T {bit inverters: small,
+they drive only
 switch gates} 260 -230 0 0 0.25 0.25 {}
 N 20 -250 20 -280 {lab=vdd}
 N 20 -280 120 -280 {lab=vdd}
@@ -130,13 +121,11 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {level 0, t0: tap n[2j] (t0 = 0)
-or n[2j+1] (t0 = 1) to m1[j].
-MN0, W 2: no current flows through
-a closed switch, so small (Ron about
-5 kohm at 0.7 V) for little
-capacitance at tap. MP0: its
-PMOS half, W 1.} 580 -400 0 0 0.25 0.25 {}
+T {level 0, t0: n[2j] or
+n[2j+1] to m1[j]. MN0 W 2:
+Ron 5 kohm at 0.7 V (no
+current flows), small tap
+capacitance; MP0 W 1} 580 -400 0 0 0.25 0.25 {}
 N 720 -670 720 -700 {lab=n[0:31] bus=true}
 N 720 -700 660 -700 {lab=n[0:31] bus=true}
 C {lab_pin.sym} 660 -700 0 0 {name=l12 lab=n[0:31]}
@@ -282,7 +271,7 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {level 4, t4 (the MSB):
+T {level 4, t4 (MSB):
 m4[0] or m4[1] to tap;
 sizes as level 0} 2380 -400 0 0 0.25 0.25 {}
 N 2520 -670 2520 -700 {lab=m4[0:1] bus=true}

@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""layout_png.py: a PNG of a drawn cell from its GDS, in the kit's KLayout layer colours.
-
-usage: $PYTHON_EXE tools/layout_png.py GDS CELL OUT.png [WIDTH]
-
-The cell is drawn flat (every level of its hierarchy) on a white ground, fitted to WIDTH
-pixels (800 by default) with the height that keeps its aspect ratio.
-"""
 import os
 import sys
 
@@ -14,7 +7,7 @@ import klayout.lay as lay
 
 def main(argv):
     if len(argv) not in (4, 5):
-        sys.exit(__doc__.strip().splitlines()[2])
+        sys.exit("usage: $PYTHON_EXE tools/layout_png.py GDS CELL OUT.png [WIDTH]")
     gds, cell, out = argv[1:4]
     width = int(argv[4]) if len(argv) == 5 else 800
     props = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")

@@ -9,15 +9,14 @@ share=60
 start=$(date +%s)
 rm -rf "$out"; mkdir -p "$out" doc/plots
 
-# each corner's noise deck as signoff builds it, core from its schematic (its run is the 60 um2 check)
+# signoff's noise deck at each corner, schematic core
 for c in $corners; do
   signoff sim signoff/begonia.toml noise --corner "$c" --schematic --out "$out/deck_$c" > "$out/deck_$c.txt" || true
   [ -s "$out/deck_$c/spec/noise/$c/run.sp" ] && grep -q '^enc_e = ' "$out/deck_$c/spec/noise/$c/post.log" ||
     { tail "$out/deck_$c.txt"; echo "technique: signoff built no noise run at $c"; exit 1; }
 done
 
-# gate area a device on a sqrt(2) grid through the chosen 60 um2; only W moves (L 0.5, 12 fingers),
-# so the pair keeps the design's length and with it its output resistance
+# areas on a sqrt(2) grid through 60 um2; only W moves, so the pair keeps its length and ro
 areas=$(awk 'BEGIN { for (k = -7; k <= 2; k++) printf "%.3g ", 60 * 2 ^ (k / 2) }')
 runs=()
 for c in $corners; do
@@ -54,7 +53,7 @@ for c in $corners; do
   done > "$out/$c.dat"
 done
 
-# the smallest area whose column stays within a limit: log area against log e- between points
+# smallest area whose column stays within a limit, log-log between points
 cross() {
   awk -v col="$1" -v s="$2" '{ a[NR] = $1; f[NR] = $col } END {
     j = 0; for (i = 1; i <= NR; i++) if (f[i] > s) j = i

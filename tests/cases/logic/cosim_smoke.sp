@@ -1,15 +1,4 @@
 cal_search in ngspice through d_cosim (Verilator): the power-up and search sequence
-* Loads build/cosim/cal_search_cosim.so (make build/cosim/cal_search_cosim.so), run from the
-* project's root: ngspice -b tests/cases/logic/cosim_smoke.sp
-* Bench clock 1 MHz (5 ns edges through 50 ohm), rising edges at 0.5 us + n us; rst_n released
-* at 15 us, so rising edge k after the release falls at 14.5 us + k us.
-* The comparator line is scripted:
-*   trial of bit 4: cmp trips 2 us into INJECT (70.5 us)           -> bit 4 cleared
-*   trial of bit 3: cmp high through AZ and HOLD, released 300 ns
-*                   into INJECT, before hit is armed (F2)           -> bit 3 kept
-*   trial of bit 2: cmp trips on the cancel step (105.6 us)         -> bit 2 kept
-* so the code found is 01111 = 15, done rises on edge 128 (142.5 us), and after done a tpulse
-* at 150 us passes to inj. Prints each figure and smoke_failures = N.
 
 .param vdd=1.8
 
@@ -21,7 +10,8 @@ vclk clk_s 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 15u 0 15.005u {vdd})
 rrst rst_s rst_n 50
-* scripted comparator and test pulse
+* cmp: trips in bit 4's INJECT (cleared), high through bit 3's AZ and HOLD until 300 ns into
+* INJECT, before hit is armed (kept), trips on bit 2's cancel step (kept): code 01111
 vcmp cmp_s 0 pwl(0 0 70.5u 0 70.505u {vdd} 71u {vdd} 71.005u 0
 + 81u 0 81.005u {vdd} 84.8u {vdd} 84.805u 0
 + 105.6u 0 105.605u {vdd} 106.5u {vdd} 106.505u 0)
@@ -46,7 +36,7 @@ aout [ddone dprst daz dinj dt4 dt3 dt2 dt1 dt0] [done prst az inj t4 t3 t2 t1 t0
 .control
 set num_threads=1
 tran 10n 160u
-* Every figure starts out of range, so a measure that fails counts as a failure.
+* a measure that fails leaves -1 and fails its check
 let prst_fall_us = -1
 let az_rise_us = -1
 let az_fall_us = -1
@@ -99,8 +89,8 @@ repeat 3
 end
 
 let fails = 0
-* expected: prst falls on edge 24, az high on the falling edges in cycles 51 and 53,
-* inj from edge 54 to edge 59, done on edge 128; 20 ns for the bridges' delays and edges
+* rising edge k after the release at 14.5 us + k us: prst falls on edge 24, az from the falling
+* edge after 51 to that after 53, inj from edge 54 to 59, done on 128; 20 ns for the bridges
 if abs(prst_fall_us - 38.5u) gt 20n
   let fails = fails + 1
 end
