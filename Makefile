@@ -30,6 +30,7 @@ test: tools-test tb cosim_smoke
 tools-test:
 	tclsh tests/pulses.test
 	tclsh tests/lfnoise.test
+	tclsh tests/model.test
 
 build/model/channel.osdi: model/channel.va
 	@mkdir -p build/model
@@ -151,3 +152,13 @@ detector-standin: all
 technique: all
 	tools/technique.sh
 .PHONY: technique
+
+# The search logic's self-checking bench around the channel's Verilog-A model (ngspice, d_cosim)
+logic-model: build/model/channel.osdi build/cosim/cal_search_cosim.so
+	@mkdir -p build/logic-model
+	ngspice -b benches/logic_bench.sp > build/logic-model/logic_bench.log 2>&1 \
+	  || { tail -20 build/logic-model/logic_bench.log; exit 1; }
+	@grep -E '^FAIL |^[0-9]+ cases, |^failures = ' build/logic-model/logic_bench.log \
+	  || { tail -20 build/logic-model/logic_bench.log; echo "logic-model: the bench printed no result"; exit 1; }
+	@grep -q '^failures = 0$$' build/logic-model/logic_bench.log
+.PHONY: logic-model

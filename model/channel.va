@@ -1,46 +1,47 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// one column of begonia-charge, with the channel's own ports; continuous time only, so a held
-// value is a capacitor on a smooth switch and a logic line is a tanh of its level
+// continuous time only, for OpenVAF: a held value is a capacitor on a smooth switch
 module channel(in, out, vref, vbl, vcal_hi, vcal_lo, inj, az, prst, t0, t1, t2, t3, t4, cmp, vdd, vss);
   inout in, out, vref, vbl, vcal_hi, vcal_lo, inj, az, prst, t0, t1, t2, t3, t4, cmp, vdd, vss;
   electrical in, out, vref, vbl, vcal_hi, vcal_lo, inj, az, prst, t0, t1, t2, t3, t4, cmp, vdd, vss;
   electrical sw, q, a, b, c, h, y;
 
+  // defaults: the model bench's figures at tt, core extracted
   // csa
-  parameter real cf = 100e-15 from (0:inf);
-  parameter real cinj = 100e-15 from (0:inf);
-  parameter real loss = 0.005 from [0:1);
-  parameter real tau_f = 17e-6 from (0:inf);
+  parameter real cf = 105.9e-15 from (0:inf);
+  parameter real cinj = 105.4e-15 from (0:inf);
+  parameter real loss = 0.0034 from [0:1);
+  parameter real i_sat = 206e-12 from (0:inf);
+  parameter real v_sat = 46.6e-3 from (0:inf);
   parameter real tau_rst = 50e-9 from (0:inf);
-  parameter real g_fol = 0.97 from (0:inf);
+  parameter real g_fol = 0.982 from (0:inf);
   // injection switch
-  parameter real tau_inj = 5e-9 from (0:inf);
-  parameter real tau_ret = 0.5e-6 from (0:inf);
+  parameter real tau_inj = 2.0e-9 from (0:inf);
+  parameter real tau_ret = 0.67e-6 from (0:inf);
   // shaper: CR, RC, gain g_sh K(code), RC
-  parameter real tau_d = 0.5e-6 from (0:inf);
-  parameter real tau_1 = 0.5e-6 from (0:inf);
-  parameter real tau_2 = 0.5e-6 from (0:inf);
-  parameter real g_sh = 1.10 from (0:inf);
-  parameter real k0 = 3.2640, k1 = 3.2917, k2 = 3.3199, k3 = 3.3485;
-  parameter real k4 = 3.3777, k5 = 3.4074, k6 = 3.4376, k7 = 3.4683;
-  parameter real k8 = 3.4996, k9 = 3.5315, k10 = 3.5639, k11 = 3.5970;
-  parameter real k12 = 3.6306, k13 = 3.6649, k14 = 3.6999, k15 = 3.7355;
-  parameter real k16 = 3.7719, k17 = 3.8089, k18 = 3.8467, k19 = 3.8852;
-  parameter real k20 = 3.9245, k21 = 3.9646, k22 = 4.0056, k23 = 4.0474;
-  parameter real k24 = 4.0900, k25 = 4.1336, k26 = 4.1782, k27 = 4.2237;
-  parameter real k28 = 4.2702, k29 = 4.3177, k30 = 4.3663, k31 = 4.4160;
+  parameter real tau_d = 0.521e-6 from (0:inf);
+  parameter real tau_1 = 0.521e-6 from (0:inf);
+  parameter real tau_2 = 0.521e-6 from (0:inf);
+  parameter real g_sh = 0.776 from (0:inf);
+  parameter real k0 = 4.2655, k1 = 4.3014, k2 = 4.3379, k3 = 4.3750;
+  parameter real k4 = 4.4128, k5 = 4.4512, k6 = 4.4903, k7 = 4.5301;
+  parameter real k8 = 4.5706, k9 = 4.6119, k10 = 4.6539, k11 = 4.6967;
+  parameter real k12 = 4.7402, k13 = 4.7846, k14 = 4.8298, k15 = 4.8759;
+  parameter real k16 = 4.9229, k17 = 4.9707, k18 = 5.0196, k19 = 5.0693;
+  parameter real k20 = 5.1201, k21 = 5.1719, k22 = 5.2248, k23 = 5.2788;
+  parameter real k24 = 5.3339, k25 = 5.3901, k26 = 5.4476, k27 = 5.5063;
+  parameter real k28 = 5.5662, k29 = 5.6275, k30 = 5.6902, k31 = 5.7543;
   // buffer and baseline
-  parameter real g_buf = 0.9 from (0:inf);
-  parameter real v_off = -0.45;
+  parameter real g_buf = 0.983 from (0:inf);
+  parameter real v_off = -0.430;
   // comparator
-  parameter real r_cmp = 1.005 from (0:inf);
+  parameter real r_cmp = 1.0099 from (0:inf);
   parameter real v_cmp = 0;
-  parameter real v_w = 1e-3 from (0:inf);
-  parameter real tau_cmp = 30e-9 from (0:inf);
+  parameter real v_w = 4.8e-6 from (0:inf);
+  parameter real tau_cmp = 14.4e-9 from (0:inf);
   parameter real tau_az = 20e-9 from (0:inf);
-  parameter real az_level = 0 from [0:1];
+  parameter real az_level = 1 from [0:1];
   // numerics: the input's hold on vref, the internal nodes' scale, a held node's leak
   parameter real g_in = 1 from (0:inf);
   parameter real c0 = 1e-12 from (0:inf);
@@ -88,12 +89,12 @@ module channel(in, out, vref, vbl, vcal_hi, vcal_lo, inj, az, prst, t0, t1, t2, 
     v_sw = w_inj*V(vcal_lo, vss) + (1 - w_inj)*V(vcal_hi, vss);
     I(sw, vss) <+ c0*(ddt(V(sw, vss)) - (v_sw - V(sw, vss))/tau_sw);
 
-    // csa: in held at vref; the charge that arrives, less the share lost, steps Cf by -Q/Cf,
-    // which Mf discharges with tau_f (and prst at once)
+    // csa: in held at vref; the charge that arrives, less the share lost, steps Cf by -Q/Cf;
+    // Mf discharges it, linearly for a small step and at its saturation current for a large one
     i_in = g_in*V(in, vref);
     I(in, vss) <+ i_in;
     I(q, vss) <+ c0*(ddt(V(q, vss)) + (1 - loss)*(i_in + cinj*ddt(V(sw, vss)))/cf
-                     + V(q, vss)/tau_f + w_prst*V(q, vss)/tau_rst);
+                     + i_sat*tanh(V(q, vss)/v_sat)/cf + w_prst*V(q, vss)/tau_rst);
     v_f = g_fol*V(q, vss);
 
     // shaper: CR, RC, the amplifier's gain, RC

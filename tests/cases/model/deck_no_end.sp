@@ -1,0 +1,2 @@
+deck title
+r1 a 0 1k

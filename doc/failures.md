@@ -132,3 +132,14 @@ Met while drawing csa_core in Magic and checking it with `signoff extract` and
   ramp would.
 - **The benches failed on the routed netlist.** Cause: checks 1 ns after each edge, inside the
   cells' delays. Fix: checks 20 ns after each edge.
+
+## Model bench (tools/model.tcl)
+
+- **The model bench stopped at ss_cold and ss_hot** ("az level 1.0000018 outside 0 to 1").
+  Cause: the comparator's output sits on the supply rail during az, and the supply, averaged
+  over another window, read a few microvolts lower. Fix: the share is clipped to 0 to 1 when
+  within 0.1% of the supply; beyond that the bench fails.
+- **The comparator's tanh width read 3.64 uV at tt, ff_hot and ss_hot alike.** Cause: ngspice's
+  meas keeps seven digits, so `in` at 10% and 90% of the output swing (0.65 V) came in steps of
+  0.1 uV over an 8 uV travel. Fix: the width is the ramp's slope times the time between the two
+  crossings.
