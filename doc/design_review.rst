@@ -7,7 +7,9 @@ hand with the kit's model cards; nothing was simulated. A second reading of the 
 R1. The first whole channel (schematic, three corners) was then read the same way, with runs of
 its own decks at conditions that CI did not use: cases R2 to R6. Each row names the failing
 case, its severity, the fix, and the test or run that covers it.
-"Covered by" names a bench of ``signoff/begonia.toml`` or a case of the logic's bench in ``tb/``.
+"Covered by" names a bench of ``signoff/begonia.toml``; logic_bench is the search logic's
+self-checking bench around the Verilog-A model in ngspice (d_cosim), and ``tb/`` holds its
+Icarus bench around a behavioural channel, which covers the same cases.
 
 .. list-table::
    :header-rows: 1
@@ -32,21 +34,23 @@ case, its severity, the fix, and the test or run that covers it.
        stage's offset: if high, every trial hits and the code ends at 0.
      - serious
      - ``hit`` held clear through AZ and HOLD, armed on the falling edge 0.5 us into INJECT.
-     - logic bench case: ``cmp`` high through AZ, released late; channel prints each trial's
-       decision.
+     - logic_bench and the Icarus bench: ``cmp`` high through AZ, released 450 ns into INJECT,
+       sets no hit; channel prints each trial's decision.
    * - F3
      - ``az`` falling and ``inj`` rising on one edge race; the unity-gain first stage absorbs
        part of the threshold step and the search trims 3 to 7% low.
      - serious
      - A HOLD cycle; ``az`` opens on the falling edge before INJECT.
-     - logic bench checks the order of ``az``, ``inj`` and the arming, cycle by cycle.
+     - the Icarus bench checks the order of ``az``, ``inj`` and the arming cycle by cycle;
+       logic_bench checks each trial's ``az`` and ``inj`` edges within 10 ns of their clock edge.
    * - F4
      - A decision 1 us after the step read ``hit`` before the latest peak (1.24 us at
        ss_cold): late hits lost, gain up to 5% high.
      - serious
      - INJECT lasts 5 cycles; the decision on its last edge sees ``hit`` as it was at 3 us;
        ``hit`` frozen before ``inj`` falls.
-     - logic bench case: a trip 2.5 us into INJECT still clears the bit; channel gain at ss_cold.
+     - logic_bench and the Icarus bench: a trip 2.5 us into INJECT still clears the bit, one at
+       3.5 us does not; channel gain at ss_cold.
    * - F5
      - The shaper amplifier's output carries CR-RC, 1.36 times the shaped pulse, near its top
        rail at 50 fC and code 31 at 1.7 V, and the cancel pulse drives it toward its bottom.
@@ -87,8 +91,9 @@ case, its severity, the fix, and the test or run that covers it.
      - A ladder of equal resistors makes K uneven: the middle code gives 0.978 K0.
      - moderate
      - Taps spaced evenly in 1/K about 1/K0.
-     - shaper_step (outside CI) prints the largest and smallest step between codes; the model
-       will print the 32-code sweep.
+     - model prints the 32-code sweep at every corner, with own rows on its smallest step
+       (``trim_step_min``, at least 0.5%) and its largest (``trim_step_max``, at most 1.5%);
+       the planted fault ``ladder_taps_swapped`` fails the first.
    * - R1
      - A fixed pole-zero resistor across Cd cannot follow Mf, whose conductance moves with the
        leakage and the signal: after 50 fC Mf clears at about 1.5 mV/us while the resistor holds
@@ -141,5 +146,7 @@ case, its severity, the fix, and the test or run that covers it.
        buffer cut off. The baseline is back before each AZ at every corner, so the search is
        not affected.
      - note
-     - None now; the model must reproduce a trial's timing with it.
+     - None; the model's buffer output has a soft floor at 0 V, and its search lands on the
+       transistors' code at tt and ff_hot (one code higher at ss_cold and ss_hot, a close call
+       in the last trial).
      - channel prints the baseline at each AZ (``baseline_az0_mv`` to ``baseline_az4_mv``).

@@ -2,7 +2,38 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=build/plots
-rm -rf "$out"; mkdir -p "$out" doc/plots
+only=${1:-all}
+mkdir -p "$out" doc/plots
+
+# the model's 32-code sweep at the four corners
+trim_plot() {
+  rm -rf "$out/model"
+  signoff sim signoff/begonia.toml model --samples 0 -j 4 --out "$out/model" > "$out/model.txt"
+  for c in tt ss_cold ff_hot ss_hot; do
+    log=$out/model/spec/model/$c/command.log
+    grep -E '^gain_code[0-9]+_mv_fc = ' "$log" | sed -E 's/^gain_code0?([0-9]+)_mv_fc = /\1 /' > "$out/trim_$c.txt"
+    [ "$(wc -l < "$out/trim_$c.txt")" = 32 ] || { echo "plots: no 32-code sweep in $log"; exit 1; }
+  done
+  gnuplot <<GP
+set terminal pngcairo size 720,440 font "sans,10" noenhanced
+set output "doc/plots/trim_sweep.png"
+set title "Trim sweep at 25 fC: the Verilog-A model (bench model)"
+set xlabel "trim code"
+set ylabel "gain (mV/fC)"
+set xrange [-1:32]
+set grid
+set key left top
+plot "$out/trim_tt.txt" using 1:2 with linespoints pt 7 ps 0.6 title "tt", \
+     "$out/trim_ss_cold.txt" using 1:2 with linespoints pt 5 ps 0.6 title "ss_cold", \
+     "$out/trim_ff_hot.txt" using 1:2 with linespoints pt 9 ps 0.6 title "ff_hot", \
+     "$out/trim_ss_hot.txt" using 1:2 with linespoints pt 11 ps 0.6 title "ss_hot", \
+     10 with lines dt 2 lc rgb "black" title "10 mV/fC"
+GP
+}
+
+if [ "$only" = trim ]; then trim_plot; ls -l doc/plots/trim_sweep.png; exit 0; fi
+
+rm -rf "$out/channel" "$out/linearity"
 # a missed row makes signoff sim exit non-zero; the plots need only the waveforms
 signoff sim signoff/begonia.toml channel --corner tt --out "$out/channel" > "$out/channel.txt" || true
 signoff sim signoff/begonia.toml linearity --out "$out/linearity" > "$out/linearity.txt" || true
@@ -45,6 +76,7 @@ plot "$lin/tt/pulses.txt" using 1:(\$2/\$1) with linespoints title "tt", \
 unset multiplot
 GP
 
+trim_plot
 make -s doc/plots/csa_core_layout.png
 flow/run.sh > "$out/flow.txt"
 convert build/flow/reports/sky130hd/cal_search/base/final_all.webp.png -resize 480x480 -colors 64 doc/plots/logic_layout.png

@@ -1,10 +1,10 @@
 # begonia-charge
 
 A self-calibrating charge-sensitive readout channel on SKY130 (sky130A), one per column of a
-pixelated X-ray imaging sensor. It takes 0.5 to 50 fC from a 1 pF detector with up to 100 pA
-of leakage and gives a CR-RC² pulse of 10 mV/fC with a 1 us peaking time. At power-up a 5-bit
-binary search on a bench clock trims each column's gain, so that every column matches. Its
-input pair is sized for its statistical flicker noise: the trap count of each device is
+pixelated X-ray imaging sensor, with its Verilog-A model and its search logic. It takes 0.5 to
+50 fC from a 1 pF detector with up to 100 pA of leakage and gives a CR-RC² pulse of 10 mV/fC
+with a 1 us peaking time. At power-up a 5-bit binary search on a bench clock trims each
+column's gain, so that every column matches. Its input pair is sized for its statistical flicker noise: the trap count of each device is
 Poisson, and the flicker term is held within budget at its three-sigma bound, which
 Chebyshev's inequality makes good for at least 88.89% of channels.
 
@@ -28,53 +28,60 @@ dummies, the reset devices) is in doc/plots/csa_core_layout.png.
 
 ## Results
 
-From the CI run of 2026-12-23 on a clean clone of this tree's sources (`.ci/run`: `signoff run
-signoff/begonia.toml` and `signoff run signoff/csa_core.toml`; the tables are
-build/signoff/begonia/spec/table.md and build/signoff/csa_core/spec/values.csv). The analog
-figures are simulated in ngspice with the kit's models, with the **amplifier core (csa_core)
-extracted** from its layout (capacitance only) and the other leaf cells from their
-**schematics** (xschem netlists, the SPICE levels above, estimated wire loads); the search logic
-runs as RTL through Verilator in d_cosim. Nothing comes from a model: the Verilog-A model is not
-built yet. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C, passives high), ff_hot (ff,
-1.9 V, 85 C, passives low), ss_hot (ss, 1.7 V, 85 C, passives high).
+From `signoff run signoff/begonia.toml` and `signoff run signoff/csa_core.toml` on 2026-12-24,
+on the tree of commit 0a9304a (the commands that `.ci/run` runs). Sources: **extracted**, the
+amplifier core (csa_core) extracted from its layout, capacitance only, with the other leaf
+cells from their schematics; **schematic**, xschem netlists, the SPICE levels above and
+estimated wire loads; **model**, the Verilog-A model with parameters drawn at the same corner
+from block runs of those netlists. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -20 C,
+passives high), ff_hot (ff, 1.9 V, 85 C, passives low), ss_hot (ss, 1.7 V, 85 C, passives high).
 
-| row | limit | worst | where | range over the corners | status |
+| row | limit | worst | where | range over the corners | status, source |
 |---|---|---|---|---|---|
-| function_typical: peak at 25 fC after the search, tt | 245 to 255 mV | 251.47 mV | tt | | met, core extracted |
-| function: the same at every corner | 245 to 255 mV | 248.30 mV | ff_hot | 248.30 to 251.47 | met, core extracted |
-| gain: charge gain after trim | 9.8 to 10.2 mV/fC | 10.096 | tt | 10.021 to 10.096 | met, core extracted |
-| gain_spread: gain before trim, code 16, 30 mismatch samples a corner | 8.7 to 11.3 mV/fC | 9.693 | ff_hot sample 19 | 9.693 to 9.921 | met, core extracted |
-| gain_residual: error after the search under mismatch, on the model | at most 2% | | | | not measured: no model yet |
-| inl: 0.5 to 50 fC, of 500 mV | at most 1% FS | 0.165 | ff_hot | 0.052 to 0.165 | met, core extracted |
-| enc: 1 pF, 100 pA, flicker at its three-sigma bound (estimate from .noise) | at most 300 e- | 266.3 | ss_hot | 234.8 to 266.3 | met, core extracted |
-| dynamic_range (stretch): 50 fC over the ENC | at least 66 dB | 61.38 | ss_hot | 61.38 to 62.47 | missed (stretch), core extracted |
-| phase_margin: CSA loop, detector 0.5 to 2 pF | at least 60 deg | 70.52 | tt, 0.5 pF | 70.52 to 84.25 | met, core extracted (both configurations) |
-| power_up: supply ramp to search done | at most 200 us | 142.51 | every corner | | met, core extracted |
-| power: idle supply power, tt | at most 1.6 mW | 0.453 | tt | | met, core extracted |
+| function_typical: peak at 25 fC after the search, tt | 245 to 255 mV | 251.47 mV | tt | | met, extracted |
+| function: the same at every corner | 245 to 255 mV | 248.30 mV | ff_hot | 248.30 to 251.47 | met, extracted |
+| gain: charge gain after trim | 9.8 to 10.2 mV/fC | 10.096 | tt | 10.021 to 10.096 | met, extracted |
+| gain_spread: gain before trim, code 16, 30 mismatch samples a corner | 8.7 to 11.3 mV/fC | 9.693 | ff_hot sample 19 | 9.693 to 9.921 | met, extracted |
+| gain_residual: error after the search, 30 mismatch samples at tt | at most 2% | 0.900 | tt sample 21 | 0.002 to 0.900 | met, model |
+| model_agreement: model against transistors at 25 fC | at most 2% | 0.102 | ss_hot | 0.029 to 0.102 | met, model against extracted |
+| inl: 0.5 to 50 fC, of 500 mV | at most 1% FS | 0.165 | ff_hot | 0.052 to 0.165 | met, extracted |
+| enc: 1 pF, 100 pA, flicker at its three-sigma bound (estimate from .noise) | at most 300 e- | 266.3 | ss_hot | 234.8 to 266.3 | met, extracted |
+| dynamic_range (stretch): 50 fC over the ENC | at least 66 dB | 61.38 | ss_hot | 61.38 to 62.47 | missed (stretch), extracted |
+| phase_margin: CSA loop, detector 0.5 to 2 pF | at least 60 deg | 70.52 | tt, 0.5 pF | 70.52 to 84.26 | met, extracted (both configurations) |
+| power_up: supply ramp to search done | at most 200 us | 142.51 | every corner | | met, extracted |
+| power: idle supply power, tt | at most 1.6 mW | 0.453 | tt | | met, extracted |
 | shaper_stability: shaper loop, codes 0 and 31 | at least 60 deg | 68.38 | ff_hot | 68.38 to 76.78 | met, schematic (no core in this bench) |
 | bias_startup: bias settling from the supply ramp | 0.001 to 20 us | 16.20 | ss_hot | 11.33 to 16.20 | met, schematic (no core in this bench) |
-| model_agreement: model against transistors at 25 fC | at most 2% | | | | not measured: no model yet |
-| logic_bench: the logic's bench around the model | 0 failures | | | | not measured: no model yet |
+| logic_bench: the logic's bench around the model, 57 cases | 0 failures | 0 | | | met, model and RTL |
 | logic_reset: outputs unknown after reset, Icarus | 0 | 0 | | | met |
 | slack_setup: slow and fast corners, 5% derate | at least 0 ns | 297.66 | | | met |
 | slack_hold: slow and fast corners, 5% derate | at least 0 ns | 0.166 | | | met |
 | route_violations: after detailed routing | 0 | 0 | | | met |
-| baseline_recovery (own row): output 10 us after an uncancelled 50 fC pulse | at most 5 mV | 3.95 | ff_hot | 1.23 to 3.95 | met, core extracted |
-| detector_peak (own row, tt): the detector's own 25 fC after the search | 245 to 255 mV | 238.87 | tt | | missed with the core extracted: a tool item (below); 250.76 with the core's schematic (stand-in) |
-| csa_core (signoff/csa_core.toml): DRC (KLayout and Magic), LVS, capacitance extraction | zero errors, a match | | | | met: SIGNOFF PASS, 2416.5 um², 266 fF of wiring |
+| baseline_recovery (own): output 10 us after an uncancelled 50 fC pulse | at most 5 mV | 3.95 | ff_hot | 1.23 to 3.95 | met, extracted |
+| trim_step_min (own): smallest step of the model's 32-code sweep | at least 0.5% | 0.835 | ff_hot | 0.835 to 0.852 | met, model |
+| trim_step_max (own): largest step of the sweep | at most 1.5% | 1.138 | ss_cold | 1.114 to 1.138 | met, model |
+| detector_peak (own, tt): the detector's own 25 fC after the search | 245 to 255 mV | 238.87 | tt | | missed with the core extracted: a tool item (below); 250.76 with the core's schematic (stand-in) |
+| csa_core (signoff/csa_core.toml): DRC (KLayout and Magic), LVS, extraction, phase margin | zero errors, a match | | | | met: SIGNOFF PASS, 2416.5 um², 266 fF of wiring |
 
-The verdicts of that run: `SIGNOFF OPEN` for begonia, every row that is not met stands on
-signoff/pending with its reason; `SIGNOFF PASS` for csa_core. One item there starts with
-"tool:": the extraction that signoff uses counts the metal4-metal3 overlap inside each MIM unit
-(2.47 fF a 50 fF unit) beside the kit's own MIM model, so Cf and Cinj read 5% high with the core
-extracted; the search trims the ratio and every test-charge figure holds, but the detector's own
-charge reads 4.5% low. Its stand-in, `make detector-standin`, runs in CI and fails it when
-missed. The datasheet (doc/datasheet.md) gives every figure by corner, the ENC's parts, the
-drawn core, the sizes and the open points; doc/design_review.rst the reviews;
-doc/failures.md each design failure met.
+The verdicts: `SIGNOFF OPEN` for begonia, every row that is not met stands on signoff/pending
+with its reason; `SIGNOFF PASS` for csa_core. Every planted fault is caught: in circuits, the
+bias start-up kick on the wrong node (bias_startup) and two trim-ladder taps swapped
+(trim_step_min, from the model's sweep); in the layout, the out route drawn to a Cinj unit
+(LVS); in the logic, az's flip-flop without its reset (logic_reset). One item on the pending
+list starts with "tool:": the extraction that signoff uses counts the metal4-metal3 overlap
+inside each MIM unit (2.47 fF a 50 fF unit) beside the kit's own MIM model, so Cf and Cinj read
+5% high with the core extracted; the search trims the ratio and every test-charge figure holds,
+but the detector's own charge reads 4.5% low. Its stand-in, `make detector-standin`, runs in CI
+and fails it when missed. The datasheet (doc/datasheet.md) gives the ports, the search, every
+figure by corner with its source, the model's parameters, the ENC's parts, the technique's
+sweep, the drawn core and the open points; doc/design_review.rst the reviews; doc/failures.md
+each design failure met.
 
-CI took 8 min 15 s on 8 cores (about 52 CPU-minutes; a channel run 81 s, linearity 61 s,
-gain_open 18 s for each of 120 runs, the rest under 15 s, the logic's flow about a minute).
+The sign-off run of begonia took 9 min 21 s on 8 cores (about 60 CPU-minutes: a channel run
+about 70 s, linearity 58 s, a model run 40 s at a corner and 22 s on a mismatch sample,
+gain_open 15 to 18 s for each of 120 runs, logic_bench 28 s, the rest under 15 s, the logic's
+flow about a minute), and that of csa_core 13 s; `.ci/run` adds the build and the tests and
+prints its own wall time.
 
 ## The flicker-noise technique: assumptions
 
@@ -90,27 +97,29 @@ decade, and kappa = <A²>/<A>² = 2. The ENC moves by under 2 e- between nt / 10
 ## Use
 
 Tools: the sign-off command `signoff` (installed on this machine; `signoff help`), which the
-project needs and does not contain; ngspice 45, xschem, Verilator, Icarus Verilog, Yosys,
+project needs and does not contain; ngspice 45, OpenVAF, xschem, Verilator, Icarus Verilog, Yosys,
 OpenROAD-flow-scripts ($FLOW_HOME), tclsh with tcllib, gnuplot and ImageMagick for the plots;
 the SKY130 kit under $PDK_ROOT. Only the last line `SIGNOFF PASS` of `signoff run` is a
 sign-off; SIGNOFF OPEN means that every failure stands on signoff/pending.
 
 ```
-make            # set-up: netlists the leaf cells, draws the core (build/layout/csa_core.gds), builds the logic for d_cosim
+make            # netlists the leaf cells, draws the core, builds the logic for d_cosim and the model for ngspice
 make typical    # the whole channel with its search at tt, 1.8 V, 27 C: prints peak_mv, gain_mv_fc, code ...
-make test       # the tools' tests, the logic's self-checking bench and reset test, the d_cosim smoke deck
+make test       # the tools' tests, the logic's Icarus bench and reset test, the d_cosim smoke deck
+make logic-model  # the logic's self-checking bench around the Verilog-A model in ngspice
 make layout     # the drawn core alone: layout/csa_core.tcl in Magic
 ```
 
-`signoff run signoff/begonia.toml` runs every row at every corner (about 7 minutes on 8 cores),
-and `signoff run signoff/csa_core.toml` the drawn core's DRC, LVS, extraction and its phase
-margin; `signoff sim signoff/begonia.toml BENCH --corner tt` runs one bench while designing, and
-`signoff extract signoff/csa_core.toml csa_core` matches the layout in seconds. `make flow`
-takes the search logic through the kit's OpenROAD flow, `make plots` redraws doc/plots,
-`make doc/plots/csa_core_layout.png` the picture of the core, and `make crossings` runs each
-block's shortest bench at four crossings of the ranges and the linearity at trim codes 0 and 31
-(doc/crossings.md, core extracted). `make detector-standin` is the stand-in for the tool item
-on signoff/pending. `.ci/run` installs what it uses, builds, runs `make test`, `signoff run` on
+`signoff run signoff/begonia.toml` runs every row at every corner (about 9 minutes on 8
+cores), and `signoff run signoff/csa_core.toml` the drawn core's DRC, LVS, extraction and its
+phase margin; `signoff sim signoff/begonia.toml BENCH --corner tt` runs one bench while
+designing, and `signoff extract signoff/csa_core.toml csa_core` matches the layout in seconds.
+`make flow` takes the search logic through the kit's OpenROAD flow, `make plots` redraws
+doc/plots (`tools/plots.sh trim` the model's sweep alone), `make doc/plots/csa_core_layout.png`
+the picture of the core, and `make crossings` runs each block's shortest bench at four
+crossings of the ranges and the linearity at trim codes 0 and 31 (doc/crossings.md, core
+extracted); `make technique` sweeps the input pair's gate area (doc/technique.md).
+`make detector-standin` is the stand-in for the tool item on signoff/pending. `.ci/run` installs what it uses, builds, runs `make test`, `signoff run` on
 each configuration in signoff/ and the stand-in, and prints signoff/pending.
 
 ## Layout of the tree
@@ -121,8 +130,10 @@ each configuration in signoff/ and the stand-in, and prints signoff/pending.
 - spice/: the levels above (csa, shaper, channel), hand-written SPICE
 - benches/: plain ngspice decks, one a bench of signoff/begonia.toml
 - rtl/, tb/: the search logic, its d_cosim wrapper, its bench and reset test; flow/: its OpenROAD run
-- tools/: the flicker-noise ENC tool, the pulse-fit tool, the plotter, the layout's picture, the
-  crossings' table, and the one-unit MIM extraction of the stand-in
+- model/: the channel's Verilog-A model (channel.va); `make` compiles it with OpenVAF
+- tools/: the flicker-noise ENC tool, the pulse-fit tool, the model bench, the plotter, the
+  layout's picture, the crossings' table, the technique's sweep, and the one-unit MIM
+  extraction of the stand-in
 - tests/: the tools' tests (tests/cases/ holds their inputs), planted faults (tests/faults/)
 - signoff/: the configurations (begonia.toml, the channel; csa_core.toml, the drawn core), the
   locked limits (copies, never edited) and the pending list

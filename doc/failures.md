@@ -133,7 +133,31 @@ Met while drawing csa_core in Magic and checking it with `signoff extract` and
 - **The benches failed on the routed netlist.** Cause: checks 1 ns after each edge, inside the
   cells' delays. Fix: checks 20 ns after each edge.
 
-## Model bench (tools/model.tcl)
+## The model and its benches
+
+- **The model's search landed one code above the transistors' at ss_cold, ff_hot and ss_hot**
+  (model bench, first cut), though its 25 fC peak agreed within 0.22% at a given code. Cause:
+  the model discharged Cf with one time constant, taken from the decay of the 25 fC step, but
+  Mf saturates: after a large step it sinks a near-constant current, so the model took too much
+  of the 40 fC trial pulse (0.13% at tt); and the block run calibrated the CSA 10 us after prst,
+  before Mf had settled. Fix: Mf as i_sat tanh(v / v_sat), i_sat from the large step's decay and
+  v_sat from Mf's small-signal conductance at idle; the 25 fC 35 us after prst. The codes now
+  agree at tt and ff_hot; at ss_cold and ss_hot the last trial is within 0.3% of the trip.
+- **Mf's small-signal decay read 20 us from a 1 fC step, against 31 us.** Cause: the step sat
+  on hiz's own settling from prst, which a straight trend line through two means before it
+  overstates. Fix: the conductance from an .ac run at the operating point (hiz over a current
+  into in at 10 Hz).
+- **logic_bench's cases failed at random on the second and later runs of one deck** (inj missing
+  in a trial, prst never falling). Cause: ngspice 45's d_cosim keeps its record of its own
+  outputs in event memory that it never sets (the failing cases moved with MALLOC_PERTURB_).
+  Fix: every run begins with a pre-roll in which each output falls once; no plot is destroyed.
+- **logic_bench failed one gain case once the model's defaults became its tt figures.** Cause:
+  the bench let a code go either way only when its peak lay within the comparator's width v_w of
+  the threshold, which was the default's 1 mV and is now 4.8 uV, while the bench's own
+  calibration of the per-trial peak is good to about a millivolt. Fix: either way within v_w
+  plus 1 mV.
+- **The search logic's d_cosim library stopped building.** Cause: a comment beginning with the
+  word "Verilator" is a pragma to Verilator, which rejected it. Fix: the comment reworded.
 
 - **The model bench stopped at ss_cold and ss_hot** ("az level 1.0000018 outside 0 to 1").
   Cause: the comparator's output sits on the supply rail during az, and the supply, averaged
