@@ -18,13 +18,13 @@ C {iopin.sym} 1020 100 0 0 {name=p9 lab=fold_n}
 C {iopin.sym} 40 -700 0 1 {name=p10 lab=vdd}
 C {iopin.sym} 40 240 0 1 {name=p11 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 560 0 0 0 {name=M1
-W=120
+W=160
 L=0.5
-nf=12}
+nf=16}
 C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 1 {name=M2
-W=120
+W=160
 L=0.5
-nf=12}
+nf=16}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -410 2 1 {name=CF1
 W=4.85
 L=4.85
@@ -127,7 +127,7 @@ leakage; L and source as MF's, so I0
 tracks; 0.36 pF gate, 25 us at power-up} 20 -630 0 0 0.2 0.2 {}
 T {CI1, CI2: Cinj, Cf's units:
 40 fC = 100 fF x 400 mV} 40 -70 0 0 0.2 0.2 {}
-T {M1: 20 uA: gm 310 to 410 uS (>= 250 uS at
-85 C); 60 um2: the pair's 1/f bound within
-60 e-; Cgg 0.23 pF adds to Ctot} 380 150 0 0 0.2 0.2 {}
+T {M1: 80 uA: gm >= 1.0 mS at ss_hot; 16
+fingers, 80 um2: the pair's 1/f bound within
+its share; Cgg 0.34 pF adds to Ctot} 380 150 0 0 0.2 0.2 {}
 T {M2: M1's twin on vref} 860 150 0 0 0.2 0.2 {}
