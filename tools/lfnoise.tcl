@@ -133,10 +133,65 @@ proc lfnoise::bound {P N kappa} {
     return [list $mean [expr {$mean + 3.0 * sqrt($var)}] [expr {sqrt($var)}]]
 }
 
+# the device a noise column belongs to: onoise.m.xbuf.xm2.msky130_fd_pr__nfet_01v8 and
+# onoise_r.xsh.xnet.xr11.rbody give xbuf.xm2 and xsh.xnet.xr11; a bench element keeps its name
+proc lfnoise::instance {n} {
+    regsub {^onoise[._]} $n {} p
+    regsub {^[mrcdq]\.} $p {} p
+    set elems [split [string tolower $p] .]
+    if {[llength $elems] > 1} { set elems [lrange $elems 0 end-1] }
+    return [join $elems .]
+}
+
+# ENC parts, each a name and its instance patterns; a device joins the first part it matches
+namespace eval lfnoise {
+    variable parts {
+        sinks      {xcsa.xs.xamp.xms* xcsa.xs.xamp.xrs*}
+        pair_mf    {xcsa.xs.xcore.*}
+        csa_amp    {xcsa.*}
+        bias       {xbias.*}
+        shaper_r   {xsh.xnet.xr*}
+        ladder     {xsh.xnet.xlad.*}
+        shaper_amp {xsh.xnet.xamp.*}
+        buffer     {xbuf.*}
+        bench      {*}
+    }
+}
+
+proc lfnoise::part_of {inst parts} {
+    foreach {name patterns} $parts {
+        foreach pat $patterns { if {[string match $pat $inst]} { return $name } }
+    }
+    return ""
+}
+
+# {instance power flicker} over every device column, largest power first
+proc lfnoise::devices {freq dnames drows dpath totals} {
+    set present [dict create]
+    foreach n $dnames { dict set present $n 1 }
+    set power [dict create]; set flick [dict create]
+    foreach n $totals {
+        set inst [instance $n]
+        set pw [integrate $freq [squares [column $dnames $drows $n $dpath]]]
+        set fl 0.0
+        foreach suffix {.1overf _1overf} {
+            if {[dict exists $present $n$suffix]} {
+                set fl [integrate $freq [squares [column $dnames $drows $n$suffix $dpath]]]
+            }
+        }
+        dict set power $inst [expr {([dict exists $power $inst] ? [dict get $power $inst] : 0.0) + $pw}]
+        dict set flick $inst [expr {([dict exists $flick $inst] ? [dict get $flick $inst] : 0.0) + $fl}]
+    }
+    set list {}
+    dict for {inst pw} $power { lappend list [list $inst $pw [dict get $flick $inst]] }
+    return [lsort -real -decreasing -index 1 [lsort -index 0 $list]]
+}
+
 proc lfnoise::run {argv} {
     variable q
+    variable parts
     set opt [dict create from "" nt 1.0 kappa 2.0 decades "" ileak 100e-12 \
-        core xcsa.xs.xcore csa {xcsa. xbias.} cell csa_core netlist ""]
+        core xcsa.xs.xcore csa {xcsa. xbias.} cell csa_core netlist "" parts "" largest 5]
     if {[llength $argv] % 2} { fail "options come in pairs: --name value" }
     foreach {k v} $argv {
         set key [string range $k 2 end]
@@ -151,6 +206,7 @@ proc lfnoise::run {argv} {
         dict set opt $key $v
     }
     if {[dict get $opt kappa] < 1} { fail "--kappa is <A^2>/<A>^2 and cannot be below 1" }
+    if {![string is integer -strict [dict get $opt largest]] || [dict get $opt largest] < 1} { fail "--largest must be a positive whole number" }
     set netlist [dict get $opt netlist]
     if {$netlist eq ""} { set netlist [file join $dir cells.spice] }
 
@@ -270,6 +326,45 @@ proc lfnoise::run {argv} {
         enc_leakage_e [expr {sqrt($p_shot) / $g}] \
         enc_shaper_e [expr {sqrt($p_sh) / $g}] \
         flicker_decades $dec]
+    # the parts, with the pair's flicker at its bound in the part that holds the pair
+    set plist [dict get $opt parts]
+    if {$plist eq ""} { set plist $parts }
+    if {[llength $plist] % 2 || ![llength $plist]} { fail "--parts is a list of names and patterns" }
+    set ppow [dict create]; set pfl [dict create]
+    foreach {name patterns} $plist { dict set ppow $name 0.0; dict set pfl $name 0.0 }
+    set count [dict create]
+    set devs [devices $freq $dnames $drows $dpath $totals]
+    foreach d $devs {
+        lassign $d inst pw fl
+        set part [part_of $inst $plist]
+        if {$part eq ""} { fail "$dpath: device $inst belongs to no part" }
+        dict set ppow $part [expr {[dict get $ppow $part] + $pw}]
+        dict set pfl $part [expr {[dict get $pfl $part] + $fl}]
+        dict incr count $part
+    }
+    set pair_parts {}
+    dict for {side sdevs} $sides {
+        foreach dev $sdevs {
+            set part [part_of [lindex $dev 0] $plist]
+            if {$part ni $pair_parts} { lappend pair_parts $part }
+        }
+    }
+    if {[llength $pair_parts] != 1} { fail "the input pair's devices fall in parts '$pair_parts', not in one" }
+    set pp [lindex $pair_parts 0]
+    dict set ppow $pp [expr {[dict get $ppow $pp] - $p_fmean + $p_fbound}]
+    dict set pfl $pp [expr {[dict get $pfl $pp] - $p_fmean + $p_fbound}]
+    foreach {name patterns} $plist {
+        if {![dict exists $count $name]} { fail "$dpath: no device of part $name" }
+        lappend out enc_part_${name}_e [expr {sqrt(max(0.0, [dict get $ppow $name])) / $g}]
+        lappend out enc_part_${name}_flicker_e [expr {sqrt(max(0.0, [dict get $pfl $name])) / $g}]
+    }
+    lappend out enc_part_leakage_e [expr {sqrt($p_shot) / $g}]
+    set big {}
+    foreach d [lrange $devs 0 [expr {[dict get $opt largest] - 1}]] {
+        lassign $d inst pw fl
+        lappend big [list $inst [expr {sqrt($pw) / $g}] [expr {sqrt($fl) / $g}]]
+    }
+
     # each side's trap count and gate area, summed over its fingers
     foreach side {in vref} {
         set n_side 0.0; set a_side 0.0; set k 0
@@ -285,6 +380,7 @@ proc lfnoise::run {argv} {
         lassign [bound $P $Ns [dict get $opt kappa]] - pb -
         lappend out enc_${tag}_e [expr {sqrt($p_ser + $pb + $p_par + $p_sh) / $g}]
     }
+    lappend out largest $big
     return $out
 }
 
@@ -293,6 +389,15 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr $result
         exit 1
     }
-    foreach {k v} $result { puts [format "%s = %.6g" $k $v] }
+    foreach {k v} $result {
+        if {$k eq "largest"} continue
+        puts [format "%s = %.6g" $k $v]
+    }
+    # the largest single devices, e- rms and the 1/f share
+    set i 0
+    foreach d [dict get $result largest] {
+        lassign $d inst e fl
+        puts [format "largest device %d: %s %.1f e- (1/f %.1f)" [incr i] $inst $e $fl]
+    }
     exit 0
 }
