@@ -91,7 +91,14 @@ tb_routed: $(ROUTED)
 $(ROUTED):
 	@echo "no routed netlist: run make flow first"; exit 1
 
-plots: all
+# gnuplot (Debian's gnuplot-nox) is not on a fresh machine
+plot-tools:
+	@command -v gnuplot >/dev/null || { command -v apt-get >/dev/null && \
+	  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; } || \
+	  { echo "the plots need gnuplot (Debian package gnuplot-nox)"; exit 1; }
+.PHONY: plot-tools
+
+plots: all plot-tools
 	tools/plots.sh
 .PHONY: plots
 
@@ -125,7 +132,7 @@ detector-standin: all
 	  build/standin/sim/spec/channel/tt/run.log
 .PHONY: detector-standin
 
-technique: all
+technique: all plot-tools
 	tools/technique.sh
 .PHONY: technique
 
