@@ -52,10 +52,10 @@ proc pin {name layer x y index} {
     port make $index
 }
 
-# input pair: A = XM1 (in, fold_p), B = XM2 (vref, fold_n), 12 fingers each; D dummy on vdd
+# input pair: A = XM1 (in, fold_p), B = XM2 (vref, fold_n), 16 fingers each; D dummy on vdd
 set pitch 1.5
 set n 0
-foreach {yr order} {6.5 {D A B B A A B B A A B B A D} -6.5 {D B A A B B A A B B A A B D}} {
+foreach {yr order} {6.5 {D A B B A A B B A A B B A A B B A D} -6.5 {D B A A B B A A B B A A B B A A B D}} {
     set s [expr {$yr > 0 ? 1 : -1}]             ;# +1 for the upper row
     set i 0
     foreach t $order {
@@ -64,12 +64,14 @@ foreach {yr order} {6.5 {D A B B A A B B A A B B A D} -6.5 {D B A A B B A A B B 
         if {$t eq "D"} {
             # dummy: one metal1 plate to the n-tap ring
             r metal1 [expr {$x - 0.51}] [expr {$yr - 5.435}] [expr {$x + 0.51}] [expr {$yr + 5.435}]
-            set xr [expr {$i == 0 ? -1.8 : 21.3}]
+            set xr [expr {$i == 0 ? -1.8 : 27.3}]
             r metal1 $xr [expr {$yr - 2}] $x [expr {$yr + 2}]
         } else {
-            # source to tail, drain to fold_p or fold_n
-            via 1 [expr {$x - 0.395}] $yr
-            via 1 [expr {$x + 0.395}] [expr {$t eq "A" ? $yr + 3 : $yr - 3}]
+            # source to tail, drain to fold_p or fold_n, two cuts each
+            foreach dy {-0.5 0.5} {
+                via 1 [expr {$x - 0.395}] [expr {$yr + $dy}]
+                via 1 [expr {$x + 0.395}] [expr {$yr + $dy + ($t eq "A" ? 3.25 : -3.25)}]
+            }
             if {$t eq "A"} {   ;# inner gate pad to in at y = 0
                 r metal1 [expr {$x - 0.23}] 0 [expr {$x + 0.23}] [expr {$yr - $s * 5.205}]
             } else {           ;# outer gate pad to the row's vref bus
@@ -78,59 +80,60 @@ foreach {yr order} {6.5 {D A B B A A B B A A B B A D} -6.5 {D B A A B B A A B B 
         }
         incr i
     }
-    # fold_p, tail, fold_n along the row, to metal3 left of the ring
-    foreach {dy sx} {3 -4.5 0 -3.5 -3 -5.5} {
-        wire metal2 1.0 $sx [expr {$yr + $dy}] 20.0 [expr {$yr + $dy}]
-        via 2 $sx [expr {$yr + $dy}]
+    # fold_p, tail, fold_n along the row, to metal3 left of the ring; 2 um of metal2 keeps the
+    # tail's drop along a row under 0.1 mV at 80 uA a row
+    foreach {dy sx} {3.25 -5.0 0 -3.5 -3.25 -6.5} {
+        wire metal2 2.0 $sx [expr {$yr + $dy}] 25.0 [expr {$yr + $dy}]
+        foreach d {-0.5 0.5} { via 2 $sx [expr {$yr + $dy + $d}] }
     }
     # vref, to metal3 right of the ring
-    wire metal1 0.5 1.5 [expr {$s * 12.55}] 18.75 [expr {$s * 12.55}]
-    via 1 18.75 [expr {$s * 12.55}]
-    wire metal2 0.5 18.75 [expr {$s * 12.55}] 23 [expr {$s * 12.55}]
-    via 2 23 [expr {$s * 12.55}]
+    wire metal1 0.5 1.5 [expr {$s * 12.55}] 24.75 [expr {$s * 12.55}]
+    via 1 24.75 [expr {$s * 12.55}]
+    wire metal2 0.5 24.75 [expr {$s * 12.55}] 29 [expr {$s * 12.55}]
+    via 2 29 [expr {$s * 12.55}]
 }
-wire metal3 0.5 -4.5 -3.5 -4.5 9.5               ;# fold_p
-wire metal3 0.5 -3.5 -6.5 -3.5 6.5               ;# tail
-wire metal3 0.5 -5.5 -9.5 -5.5 3.5               ;# fold_n
-wire metal3 0.5 23 -12.55 23 12.55               ;# vref
+wire metal3 1.0 -5.0 -3.25 -5.0 9.75             ;# fold_p
+wire metal3 1.0 -3.5 -6.5 -3.5 6.5               ;# tail
+wire metal3 1.0 -6.5 -9.75 -6.5 3.25             ;# fold_n
+wire metal3 0.5 29 -12.55 29 12.55               ;# vref
 # in, between the rows
-wire metal1 0.6 1.5 0 18.75 0
-via 1 18.75 0
-r nwell -2.5 -14.3 22.0 14.3
-ring -1.8 -13.6 21.3 13.6 nsd nsc               ;# n-tap ring: the pair's well on vdd
+wire metal1 0.6 1.5 0 24.75 0
+via 1 24.75 0
+r nwell -2.5 -14.3 28.0 14.3
+ring -1.8 -13.6 27.3 13.6 nsd nsc               ;# n-tap ring: the pair's well on vdd
 
 # MF and MRST above the in wire; their p-tap ring is the cell's only substrate tap
-dev nfet_01v8 XMF 29.5 1.5 0 w 0.42 l 1 nf 1 guard 0
-dev nfet_01v8 XMRST 31.5 1.5 0 w 0.42 l 0.15 nf 1 guard 0
-r metal1 30.03 1.29 31.395 1.71                  ;# drains: out
-via 1 30.7 1.5
-foreach x {28.855 31.72} { via 1 $x 1.5; wire metal2 0.32 $x 1.5 $x 0 }   ;# sources: in
+dev nfet_01v8 XMF 35.5 1.5 0 w 0.42 l 1 nf 1 guard 0
+dev nfet_01v8 XMRST 37.5 1.5 0 w 0.42 l 0.15 nf 1 guard 0
+r metal1 36.03 1.29 37.395 1.71                  ;# drains: out
+via 1 36.7 1.5
+foreach x {34.855 37.72} { via 1 $x 1.5; wire metal2 0.32 $x 1.5 $x 0 }   ;# sources: in
 # gates: MRST to prst, MF to vgf
-r metal1 31.355 1.87 31.645 2.9                  ;# MRST's upper gate pad to prst
-r metal1 31.355 0.83 31.645 1.13                 ;# MRST's unused lower pad: minimum area
-vias 31.5 2.75 1 2
-wire metal3 0.4 31.5 2.75 31.5 14.2
-r metal1 29.3 -2.5 29.7 1.13                     ;# MF's lower gate pad to vgf
+r metal1 37.355 1.87 37.645 2.9                  ;# MRST's upper gate pad to prst
+r metal1 37.355 0.83 37.645 1.13                 ;# MRST's unused lower pad: minimum area
+vias 37.5 2.75 1 2
+wire metal3 0.4 37.5 2.75 37.5 14.2
+r metal1 35.3 -2.5 35.7 1.13                     ;# MF's lower gate pad to vgf
 # MFR: 4 fingers of W 10.5, drains up to the gate bus, sources to vref
-foreach x {28 30 32 34} {
+foreach x {34 36 38 40} {
     dev nfet_01v8 XMFR[incr n] $x -8 0 w 10.5 l 1 nf 1 guard 0
     r metal1 [expr {$x + 0.53}] -2.8 [expr {$x + 0.76}] -2.36
     via 1 [expr {$x - 0.645}] -8
 }
-r metal1 27.52 -2.59 34.76 -2.36                 ;# MFR's gate bus: vgf
-wire metal2 1.0 23 -8 33.4 -8                    ;# vref
-via 2 23 -8
-ring 26.2 -15.3 35.8 3.7 psd psc                ;# p-tap ring on vss
+r metal1 33.52 -2.59 40.76 -2.36                 ;# MFR's gate bus: vgf
+wire metal2 1.0 29 -8 39.4 -8                    ;# vref
+via 2 29 -8
+ring 32.2 -15.3 41.8 3.7 psd psc                ;# p-tap ring on vss
 
 # in to the array on metal4
-wire metal2 0.5 18.75 0 37.5 0
-vias 37.5 0 2 3
+wire metal2 0.5 24.75 0 43.5 0
+vias 43.5 0 2 3
 
 # MIM array: core CF CI over CI CF in a ring of 12 dummies; rows 0 and 1 are mirrored so that
 # every core unit's bottom-plate contact faces its own route, never the in wire
 set px 9.21
 set py 7.05
-set x0 42.5
+set x0 48.5
 proc Xc {c} { expr {$::x0 + $c * $::px} }     ;# column centre
 proc Yc {r} { expr {($r - 1.5) * $::py} }     ;# row centre, row 0 at the bottom
 for {set r 0} {$r < 4} {incr r} {
@@ -152,18 +155,18 @@ for {set r 0} {$r < 4} {incr r} {
 foreach r {0 3} { wire metal4 1.0 [Xc 0] [Yc $r] [Xc 3] [Yc $r] }
 foreach {c r} {0 0  0 2  3 0  3 1  3 2} { wire metal4 1.0 [Xc $c] [Yc $r] [Xc $c] [Yc [expr {$r + 1}]] }
 # dummies to the p-tap ring
-wire metal4 0.6 [expr {[Xc 0] - 3.6}] [Yc 1] 35.8 [Yc 1]
-vias 35.8 [Yc 1] 1 3
+wire metal4 0.6 [expr {[Xc 0] - 3.6}] [Yc 1] 41.8 [Yc 1]
+vias 41.8 [Yc 1] 1 3
 # in: the core's top plates
 wire metal4 1.0 [Xc 1] [Yc 1] [Xc 1] [Yc 2]
 wire metal4 1.0 [Xc 2] [Yc 1] [Xc 2] [Yc 2]
-wire metal4 0.6 37.5 0 [Xc 2] 0
+wire metal4 0.6 43.5 0 [Xc 2] 0
 # out: Cf (row 2 column 1, row 1 column 2) to the top edge and the MF/MRST drains
 set xm [expr {[Xc 1] + $px / 2}]
 set yt [expr {([Yc 2] + [Yc 3]) / 2}]
 set yb [expr {([Yc 0] + [Yc 1]) / 2}]
 wire metal2 0.4 [expr {[Xc 1] + 2.74}] [Yc 2] $xm [Yc 2] $xm [Yc 1] [expr {[Xc 2] - 2.74}] [Yc 1]
-wire metal2 0.4 $xm [Yc 2] $xm $yt 30.7 $yt 30.7 1.5
+wire metal2 0.4 $xm [Yc 2] $xm $yt 36.7 $yt 36.7 1.5
 wire metal2 0.4 $xm $yt $xm 13.7
 # vcal_sw: Cinj (row 1 column 1, row 2 column 2) to the bottom edge
 wire metal2 0.4 [expr {[Xc 1] - 2.74}] [Yc 1] [expr {[Xc 1] - 3.875}] [Yc 1] [expr {[Xc 1] - 3.875}] $yb \
@@ -171,17 +174,17 @@ wire metal2 0.4 [expr {[Xc 1] - 2.74}] [Yc 1] [expr {[Xc 1] - 3.875}] [Yc 1] [ex
 wire metal2 0.4 $xm $yb $xm -13.7
 
 # ports, in the schematic's order
-pin in      metal2 25.0 0 1
+pin in      metal2 31.0 0 1
 pin out     metal2 $xm 13.5 2
-pin vref    metal3 23 5 3
+pin vref    metal3 29 5 3
 pin vcal_sw metal2 $xm -13.5 4
-pin vgf     metal1 34.2 -2.475 5
-pin prst    metal3 31.5 14.0 6
+pin vgf     metal1 40.2 -2.475 5
+pin prst    metal3 37.5 14.0 6
 pin tail    metal3 -3.5 0 7
-pin fold_p  metal3 -4.5 3 8
-pin fold_n  metal3 -5.5 -3 9
-pin vdd     metal1 10 13.8 10
-pin vss     metal1 31 -15.1 11
+pin fold_p  metal3 -5.0 3 8
+pin fold_n  metal3 -6.5 -3 9
+pin vdd     metal1 12.75 13.8 10
+pin vss     metal1 37 -15.1 11
 
 select top cell
 file mkdir build/layout
