@@ -8,32 +8,69 @@ T {buffer} 0 -400 0 0 0.4 0.4 {}
 T {20 uA, not more: the sink sits near its knee at the idle output, and more current makes the
 gain rise with the pulse (+0.19 % at 500 mV with 40 uA, 0.05 % here)} 0 -350 0 0 0.25 0.25 {}
 C {ipin.sym} 120 -60 0 0 {name=p1 lab=in}
-C {opin.sym} 560 20 0 0 {name=p2 lab=out}
+C {opin.sym} 900 20 0 0 {name=p2 lab=out}
 C {ipin.sym} 120 100 0 0 {name=p3 lab=vbn}
 C {iopin.sym} 40 -180 0 1 {name=p4 lab=vdd}
-C {iopin.sym} 40 220 0 1 {name=p5 lab=vss}
+C {iopin.sym} 40 340 0 1 {name=p5 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 -60 0 0 {name=M1
 W=160
 L=0.5
 nf=16}
-C {sky130_fd_pr/nfet_01v8.sym} 280 100 0 0 {name=M2
-W=8
+C {sky130_fd_pr/nfet_01v8.sym} 280 100 0 0 {name=M2A
+W=32
 L=1
-nf=1}
-N 40 -180 600 -180 {lab=vdd}
-N 40 220 600 220 {lab=vss}
+nf=16}
+C {sky130_fd_pr/nfet_01v8.sym} 280 180 0 0 {name=M2B
+W=32
+L=1
+nf=16}
+C {sky130_fd_pr/nfet_01v8.sym} 280 260 0 0 {name=M2C
+W=32
+L=1
+nf=16}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 100 0 0 {name=CO
+W=62
+L=62
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X
+}
+N 40 -180 300 -180 {lab=vdd}
+N 40 340 800 340 {lab=vss}
 N 120 -60 260 -60 {lab=in}
 N 300 -180 300 -90 {lab=vdd}
 N 300 -60 300 -30 {lab=out}
 N 300 -30 300 20 {lab=out}
 N 300 20 300 70 {lab=out}
-N 300 20 560 20 {lab=out}
-N 120 100 260 100 {lab=vbn}
-N 300 100 300 130 {lab=vss}
-N 300 130 300 220 {lab=vss}
+N 300 20 800 20 {lab=out}
+N 800 20 900 20 {lab=out}
+N 800 20 800 70 {lab=out}
+N 800 130 800 340 {lab=vss}
+N 120 100 200 100 {lab=vbn}
+N 200 100 260 100 {lab=vbn}
+N 200 100 200 180 {lab=vbn}
+N 200 180 260 180 {lab=vbn}
+N 200 180 200 260 {lab=vbn}
+N 200 260 260 260 {lab=vbn}
+N 300 130 300 150 {lab=s1}
+C {lab_wire.sym} 300 140 3 1 {name=l4 lab=s1}
+N 300 210 300 230 {lab=s2}
+C {lab_wire.sym} 300 220 3 1 {name=l5 lab=s2}
+N 300 290 300 340 {lab=vss}
+N 300 100 360 100 {lab=vss}
+C {lab_pin.sym} 360 100 0 1 {name=l1 lab=vss}
+N 300 180 360 180 {lab=vss}
+C {lab_pin.sym} 360 180 0 1 {name=l2 lab=vss}
+N 300 260 360 260 {lab=vss}
+C {lab_pin.sym} 360 260 0 1 {name=l3 lab=vss}
 T {M1: body on source (deep n-well): no body effect;
 weak inversion: Vgs 0.43 to 0.49 V, idle out
->= 0.21 V at ss_cold; gm 0.6 mS, 60 MHz into 1.5 pF} 380 -120 0 0 0.2 0.2 {}
-T {M2: 4 vbn units: 20 uA, Vdsat 0.12 V
-(ss_cold) to 0.16 V (ff_hot);
-13 V/us down into 1.5 pF} 380 80 0 0 0.2 0.2 {}
+>= 0.21 V at ss_cold; gm 0.44 mS at ss_hot} 380 -120 0 0 0.2 0.2 {}
+T {M2A to M2C: 12 strips of three vbn units in series,
+20 uA at the units' Vdsat; 12 times the gate area of
+four units, so the sink's flicker, which reaches out
+unshaped, falls by 3.5; the knee moves down too
+(95% of the current at 0.14 V, ss_cold)} 450 200 0 0 0.2 0.2 {}
+T {CO: 7.7 pF, with the 1.5 pF of load 9.2 pF: the
+follower's noise is kT gamma / C, so 22 e- at ss_hot
+rather than 47; the sink slews 2.2 V/us down} 830 170 0 0 0.2 0.2 {}

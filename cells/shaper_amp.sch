@@ -17,7 +17,7 @@ N 420 -700 1220 -700 {lab=vdd}
 N -200 -40 -20 -40 {lab=vss}
 N -20 -40 280 -40 {lab=vss}
 N 280 -40 560 -40 {lab=vss}
-N 560 -40 1220 -40 {lab=vss}
+N 560 -40 1400 -40 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 1 {name=MB2
 W=50
 L=1
@@ -53,15 +53,15 @@ N -20 -130 -20 -40 {lab=vss}
 N -20 -160 70 -160 {lab=vss}
 C {lab_pin.sym} 70 -160 0 1 {name=l3 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=M5
-W=200
+W=300
 L=1
-nf=20
+nf=30
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {tail 40 uA (4 x MB2), Vdsat 0.09 V:
-keeps 0.27 V at ss_cold, 1.7 V,
+T {tail 60 uA (6 x MB2), Vdsat 0.08 V:
+keeps 0.38 V at ss_cold, 1.7 V,
 inputs at vbl} 300 -810 0 0 0.25 0.25 {}
 N 420 -630 420 -700 {lab=vdd}
 N 420 -600 510 -600 {lab=vdd}
@@ -73,31 +73,32 @@ N 420 -480 460 -480 {lab=tail}
 N 460 -480 560 -480 {lab=tail}
 C {lab_wire.sym} 340 -480 0 0 {name=l5 lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 -420 0 0 {name=M2
-W=40
+W=400
 L=1
-nf=4
+nf=40
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {as M1; 0.1 pF at inn and
-the ladder's tap resistance:
-a pole near 40 MHz} 20 -380 0 0 0.25 0.25 {}
+T {as M1; its 1.0 pF at inn and
+the tap's 10 kohm: a pole near
+13 MHz, which RZ's zero offsets} 20 -380 0 0 0.25 0.25 {}
 N 160 -420 240 -420 {lab=inn}
 N 280 -450 280 -480 {lab=tail}
 N 280 -420 380 -420 {lab=tail}
 N 380 -420 380 -480 {lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -420 0 1 {name=M1
-W=40
+W=400
 L=1
-nf=4
+nf=40
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {lvt, bodies on the tail, 20 uA: gm 0.24 mS;
-|Vgs| 0.48 to 0.73 V keeps the tail saturated
-at vbl + 50 mV, ss_cold; L 1: gds 4 uS} 620 -560 0 0 0.25 0.25 {}
+T {lvt, bodies on the tail, 30 uA in weak inversion:
+gm 0.50 mS at ss_hot, for the white noise; 400 um2
+for the flicker; |Vgs| 0.29 to 0.62 V: the pair
+keeps 0.19 V at ff_hot, the tail 0.38 V at ss_cold} 620 -560 0 0 0.25 0.25 {}
 N 600 -420 680 -420 {lab=inp}
 N 560 -450 560 -480 {lab=tail}
 N 560 -420 460 -420 {lab=tail}
@@ -108,31 +109,54 @@ N 280 -240 420 -240 {lab=d}
 N 420 -240 420 -160 {lab=d}
 C {lab_wire.sym} 280 -320 3 0 {name=l6 lab=d}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -160 0 1 {name=M3
-W=16
-L=8
-nf=2
+W=120
+L=2
+nf=12
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {mirror diode, 20 uA; L 8: flicker
-falls as 1/L^2 (27 e-, 70 e- at L 2);
-W/L 2: d under 1.0 V at ff_hot} 130 -20 0 0 0.25 0.25 {}
-N 280 -130 280 -40 {lab=vss}
+T {mirror diode, 30 uA, W/L 60: weak
+inversion, so its Vgs leaves room
+for RS3; d at 0.80 V at every corner} 130 -20 0 0 0.25 0.25 {}
+N 280 -130 280 -100 {lab=s3}
+C {lab_wire.sym} 280 -115 3 0 {name=l19 lab=s3}
+C {sky130_fd_pr/res_high_po.sym} 280 -70 0 0 {name=RS3
+W=1
+L=14
+mult=1
+model=res_high_po
+spiceprefix=X
+}
+N 260 -70 230 -70 {lab=vss}
+C {lab_pin.sym} 230 -70 0 0 {name=l15 lab=vss}
 N 280 -160 190 -160 {lab=vss}
 C {lab_pin.sym} 190 -160 0 0 {name=l7 lab=vss}
 N 320 -160 420 -160 {lab=d}
 N 420 -160 520 -160 {lab=d}
 C {sky130_fd_pr/nfet_01v8.sym} 540 -160 0 0 {name=M4
-W=16
-L=8
-nf=2
+W=120
+L=2
+nf=12
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 T {as M3} 480 -20 0 0 0.25 0.25 {}
-N 560 -130 560 -40 {lab=vss}
+N 560 -130 560 -100 {lab=s4}
+C {lab_wire.sym} 560 -115 3 0 {name=l20 lab=s4}
+C {sky130_fd_pr/res_high_po.sym} 560 -70 0 1 {name=RS4
+W=1
+L=14
+mult=1
+model=res_high_po
+spiceprefix=X
+}
+N 580 -70 610 -70 {lab=vss}
+C {lab_pin.sym} 610 -70 0 1 {name=l16 lab=vss}
+T {RS3, RS4: 4.9 kohm, 0.16 V: the mirror's
+noise current falls to about that of RS,
+a quarter of the pair's} 680 -110 0 0 0.25 0.25 {}
 N 560 -160 650 -160 {lab=vss}
 C {lab_pin.sym} 650 -160 0 1 {name=l8 lab=vss}
 N 560 -390 560 -250 {lab=x}
@@ -143,28 +167,28 @@ N 1140 -250 1140 -160 {lab=x}
 N 1140 -160 1180 -160 {lab=x}
 C {lab_wire.sym} 720 -250 0 0 {name=l9 lab=x}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -310 2 1 {name=CC
-W=22
-L=44
+W=42
+L=42
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
-T {1.95 pF: loop crossover 3 to
-4.3 MHz at code 0 (beta 0.23),
-phase margin 68 deg or more} 990 -340 0 0 0.25 0.25 {}
+T {3.55 pF: loop crossover 3.1 to
+4.3 MHz at code 0 (beta 0.23)
+with the pair's gm of 0.5 mS} 990 -340 0 0 0.25 0.25 {}
 N 840 -280 840 -250 {lab=x}
 N 840 -340 840 -370 {lab=z}
 C {lab_wire.sym} 840 -355 3 0 {name=l10 lab=z}
 C {sky130_fd_pr/res_high_po.sym} 840 -400 2 1 {name=RZ
 W=1
-L=24
+L=26
 mult=1
 model=res_high_po
 spiceprefix=X
 }
-T {8 kohm, 3 x 1/gm6: a left-half-plane
-zero near 14 MHz, the lead that
-the inn pole takes away} 990 -440 0 0 0.25 0.25 {}
+T {8.8 kohm: a left-half-plane zero
+near 8 MHz, the lead that the inn
+pole takes away; margin 67 deg or more} 990 -440 0 0 0.25 0.25 {}
 N 820 -400 790 -400 {lab=vss}
 C {lab_pin.sym} 790 -400 0 0 {name=l11 lab=vss}
 N 840 -430 840 -460 {lab=out}
@@ -190,16 +214,36 @@ N 1220 -460 1220 -380 {lab=out}
 N 1220 -380 1220 -190 {lab=out}
 N 1220 -380 1320 -380 {lab=out}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -160 0 0 {name=M6
-W=48
-L=8
-nf=6
+W=240
+L=2
+nf=24
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {3 x M3: 60 uA with x at the mirror's
-level: no systematic offset; gm 0.4 mS,
-second pole above 20 MHz} 1060 -20 0 0 0.25 0.25 {}
-N 1220 -130 1220 -40 {lab=vss}
+T {2 x M3 over RS3 / 2 (RS6A, RS6B): 60 uA with
+x at the mirror's level, so a change of the bias
+current gives no offset; gm 0.3 mS degenerated} 1060 -20 0 0 0.25 0.25 {}
+N 1220 -130 1220 -100 {lab=s6}
+N 1220 -100 1400 -100 {lab=s6}
+C {lab_wire.sym} 1310 -100 0 0 {name=l21 lab=s6}
+C {sky130_fd_pr/res_high_po.sym} 1220 -70 0 0 {name=RS6A
+W=1
+L=14
+mult=1
+model=res_high_po
+spiceprefix=X
+}
+N 1200 -70 1170 -70 {lab=vss}
+C {lab_pin.sym} 1170 -70 0 0 {name=l17 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1400 -70 0 1 {name=RS6B
+W=1
+L=14
+mult=1
+model=res_high_po
+spiceprefix=X
+}
+N 1420 -70 1450 -70 {lab=vss}
+C {lab_pin.sym} 1450 -70 0 1 {name=l18 lab=vss}
 N 1220 -160 1310 -160 {lab=vss}
 C {lab_pin.sym} 1310 -160 0 1 {name=l14 lab=vss}

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {trim_ladder} -400 -1330 0 0 0.5 0.5 {}
-T {taps even in beta = 1/K: beta(code) = (1 + s (16 - code)) / K0, s = 0.30 / 31, K0 = 4.92, set for 10 mV/fC in the shaper's step bench
-Rtot 150 kohm: 5 uA of load at the top of the swing, taps under 25 kohm for noise
-L = (R - rhead / (W + 0.155)) (W - 0.001) / rsh - 0.247, rsh 317.4 ohm/sq, rhead 345.8 ohm um (the kit's res_high_po)
+T {taps even in beta = 1/K: beta(code) = (1 + s (16 - code)) / K0, s = 0.30 / 31, K0 = 5.02, set for 10 mV/fC in the shaper's step bench
+Rtot 50 kohm at tt: the tap sees about 8 kohm, whose noise the amp multiplies by K; 16 uA of load at the top of the swing
+each length from a one-device run of the kit's res_high_po at tt
 switch k of a level passes node k to node k/2; gates alternate t_ib, t_i on the NMOS and t_i, t_ib on the PMOS, so the even ones close at t_i = 0} -400 -1270 0 0 0.25 0.25 {}
 C {ipin.sym} -120 -880 0 0 {name=p1 lab=top}
 C {ipin.sym} -120 -340 0 0 {name=p2 lab=bot}
@@ -22,13 +22,13 @@ C {iopin.sym} 120 -40 0 0 {name=p10 lab=vss}
 N -120 -880 0 -880 {lab=top}
 N 0 -880 0 -830 {lab=top}
 C {sky130_fd_pr/res_high_po.sym} 0 -800 0 0 {name=RTOP
-W=1
-L=360.11
+W=2
+L=235.88
 mult=1
 model=res_high_po
 spiceprefix=X
 }
-T {RTOP: 114.8 kohm,
+T {RTOP: 38.49 kohm,
 (1 - beta(0)) Rtot} 150 -830 0 0 0.25 0.25 {}
 N -20 -800 -60 -800 {lab=vss}
 C {lab_pin.sym} -60 -800 0 0 {name=l1 lab=vss}
@@ -36,14 +36,15 @@ N 0 -770 0 -740 {lab=n[0]}
 N 0 -740 40 -740 {lab=n[0]}
 C {lab_pin.sym} 40 -740 0 1 {name=l2 lab=n[0]}
 C {sky130_fd_pr/res_high_po.sym} 0 -630 0 0 {name=RS[0:30]
-W=5
-L=3.34
+W=10
+L=1.675
 mult=1
 model=res_high_po
 spiceprefix=X
 }
-T {RS[c], n[c] to n[c+1]: 295 ohm,
-(s / K0) Rtot; W 5: heads a small part} 150 -660 0 0 0.25 0.25 {}
+T {RS[c], n[c] to n[c+1]: 96.4 ohm,
+(s / K0) Rtot; W 10: the heads, 45%,
+track the body within 1% over corners} 150 -660 0 0 0.25 0.25 {}
 N -20 -630 -60 -630 {lab=vss}
 C {lab_pin.sym} -60 -630 0 0 {name=l3 lab=vss}
 N 0 -660 0 -690 {lab=n[0:30] bus=true}
@@ -53,13 +54,13 @@ N 0 -600 0 -570 {lab=n[1:31] bus=true}
 N 0 -570 40 -570 {lab=n[1:31] bus=true}
 C {lab_pin.sym} 40 -570 0 1 {name=l5 lab=n[1:31]}
 C {sky130_fd_pr/res_high_po.sym} 0 -460 0 0 {name=RBOT
-W=1
-L=80.84
+W=2
+L=51.24
 mult=1
 model=res_high_po
 spiceprefix=X
 }
-T {RBOT: 26.1 kohm,
+T {RBOT: 8.52 kohm,
 beta(31) Rtot} 150 -490 0 0 0.25 0.25 {}
 N -20 -460 -60 -460 {lab=vss}
 C {lab_pin.sym} -60 -460 0 0 {name=l6 lab=vss}
@@ -69,22 +70,22 @@ C {lab_pin.sym} 40 -520 0 1 {name=l7 lab=n[31]}
 N 0 -430 0 -340 {lab=bot}
 N -120 -340 0 -340 {lab=bot}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -220 0 0 {name=MIP[0:4]
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {bit inverters: small,
-they drive only
-switch gates} 260 -230 0 0 0.25 0.25 {}
+T {bit inverters: each
+drives the gates of
+up to 16 W 16 switches} 260 -230 0 0 0.25 0.25 {}
 N 20 -250 20 -280 {lab=vdd}
 N 20 -280 120 -280 {lab=vdd}
 N 20 -220 110 -220 {lab=vdd}
 C {lab_pin.sym} 110 -220 0 1 {name=l8 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=MIN[0:4]
-W=0.5
+W=1
 L=0.15
 nf=1
 mult=1
@@ -106,9 +107,9 @@ N 20 -160 20 -130 {lab=t0b,t1b,t2b,t3b,t4b bus=true}
 N 20 -160 60 -160 {lab=t0b,t1b,t2b,t3b,t4b bus=true}
 C {lab_pin.sym} 60 -160 0 1 {name=l11 lab=t0b,t1b,t2b,t3b,t4b}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -640 0 0 {name=MN0[0:31]
-W=2
+W=16
 L=0.15
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -122,9 +123,11 @@ model=pfet_01v8
 spiceprefix=X
 }
 T {level 0, t0: n[2j] or
-n[2j+1] to m1[j]. MN0 W 2:
-Ron 5 kohm at 0.7 V (no
-current flows), small tap
+n[2j+1] to m1[j]. MN0 W 16:
+Ron 340 ohm at ss_hot, so
+five in series add a fifth
+to the string's noise; wider
+adds more than it saves in
 capacitance; MP0 W 1} 580 -400 0 0 0.25 0.25 {}
 N 720 -670 720 -700 {lab=n[0:31] bus=true}
 N 720 -700 660 -700 {lab=n[0:31] bus=true}
@@ -145,9 +148,9 @@ N 720 -570 720 -530 {lab=m1[0:15]*2 bus=true}
 N 720 -570 850 -570 {lab=m1[0:15]*2 bus=true}
 C {lab_pin.sym} 850 -570 0 1 {name=l18 lab=m1[0:15]*2}
 C {sky130_fd_pr/nfet_01v8.sym} 1150 -640 0 0 {name=MN1[0:15]
-W=2
+W=16
 L=0.15
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -182,9 +185,9 @@ N 1170 -570 1170 -530 {lab=m2[0:7]*2 bus=true}
 N 1170 -570 1300 -570 {lab=m2[0:7]*2 bus=true}
 C {lab_pin.sym} 1300 -570 0 1 {name=l25 lab=m2[0:7]*2}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -640 0 0 {name=MN2[0:7]
-W=2
+W=16
 L=0.15
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -219,9 +222,9 @@ N 1620 -570 1620 -530 {lab=m3[0:3]*2 bus=true}
 N 1620 -570 1750 -570 {lab=m3[0:3]*2 bus=true}
 C {lab_pin.sym} 1750 -570 0 1 {name=l32 lab=m3[0:3]*2}
 C {sky130_fd_pr/nfet_01v8.sym} 2050 -640 0 0 {name=MN3[0:3]
-W=2
+W=16
 L=0.15
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -256,9 +259,9 @@ N 2070 -570 2070 -530 {lab=m4[0:1]*2 bus=true}
 N 2070 -570 2200 -570 {lab=m4[0:1]*2 bus=true}
 C {lab_pin.sym} 2200 -570 0 1 {name=l39 lab=m4[0:1]*2}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 -640 0 0 {name=MN4[0:1]
-W=2
+W=16
 L=0.15
-nf=1
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
