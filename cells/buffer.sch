@@ -6,7 +6,7 @@ S {}
 E {}
 T {buffer} 0 -400 0 0 0.4 0.4 {}
 T {20 uA, not more: the sink sits near its knee at the idle output, and more current makes the
-gain rise with the pulse (+0.19 % at 500 mV with 40 uA, 0.05 % here)} 0 -350 0 0 0.25 0.25 {}
+gain rise with the pulse (+0.19 % at 500 mV with 40 uA, 0.03 % here)} 0 -350 0 0 0.25 0.25 {}
 C {ipin.sym} 120 -60 0 0 {name=p1 lab=in}
 C {opin.sym} 900 20 0 0 {name=p2 lab=out}
 C {ipin.sym} 120 100 0 0 {name=p3 lab=vbn}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 360 260 0 1 {name=l3 lab=vss}
 T {M1: body on source (deep n-well): no body effect;
 weak inversion: Vgs 0.43 to 0.49 V, idle out
 >= 0.21 V at ss_cold; gm 0.44 mS at ss_hot} 380 -120 0 0 0.2 0.2 {}
-T {M2A to M2C: 12 strips of three vbn units in series,
+T {M2A to M2C: 16 strips of three vbn units in series,
 20 uA at the units' Vdsat; 12 times the gate area of
 four units, so the sink's flicker, which reaches out
 unshaped, falls by 3.5; the knee moves down too

@@ -85,8 +85,8 @@ the tap's 10 kohm: a pole near
 13 MHz, which RZ's zero offsets} 20 -380 0 0 0.25 0.25 {}
 N 160 -420 240 -420 {lab=inn}
 N 280 -450 280 -480 {lab=tail}
-N 280 -420 380 -420 {lab=tail}
-N 380 -420 380 -480 {lab=tail}
+N 280 -420 330 -420 {lab=vdd}
+C {lab_pin.sym} 330 -420 0 1 {name=l22 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -420 0 1 {name=M1
 W=400
 L=1
@@ -95,14 +95,15 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {lvt, bodies on the tail, 30 uA in weak inversion:
-gm 0.50 mS at ss_hot, for the white noise; 400 um2
-for the flicker; |Vgs| 0.29 to 0.62 V: the pair
-keeps 0.19 V at ff_hot, the tail 0.38 V at ss_cold} 620 -560 0 0 0.25 0.25 {}
+T {lvt, 30 uA in weak inversion: gm 0.50 mS at ss_hot,
+for the white noise; 400 um2 for the flicker. Bodies at
+vdd: the body effect lifts the tail most at 1.9 V, so the
+pair keeps 0.36 V at ff_hot and its gds stays flat over
+the pulse (INL 0.20 to 0.11%); the tail keeps 0.31 V at ss_cold} 620 -560 0 0 0.25 0.25 {}
 N 600 -420 680 -420 {lab=inp}
 N 560 -450 560 -480 {lab=tail}
-N 560 -420 460 -420 {lab=tail}
-N 460 -420 460 -480 {lab=tail}
+N 560 -420 510 -420 {lab=vdd}
+C {lab_pin.sym} 510 -420 0 0 {name=l23 lab=vdd}
 N 280 -390 280 -240 {lab=d}
 N 280 -240 280 -190 {lab=d}
 N 280 -240 420 -240 {lab=d}
@@ -167,28 +168,28 @@ N 1140 -250 1140 -160 {lab=x}
 N 1140 -160 1180 -160 {lab=x}
 C {lab_wire.sym} 720 -250 0 0 {name=l9 lab=x}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -310 2 1 {name=CC
-W=42
-L=42
+W=44
+L=44
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
-T {3.55 pF: loop crossover 3.1 to
-4.3 MHz at code 0 (beta 0.23)
+T {3.9 pF: loop crossover 3.0 to
+4.8 MHz at code 0 (beta 0.23)
 with the pair's gm of 0.5 mS} 990 -340 0 0 0.25 0.25 {}
 N 840 -280 840 -250 {lab=x}
 N 840 -340 840 -370 {lab=z}
 C {lab_wire.sym} 840 -355 3 0 {name=l10 lab=z}
 C {sky130_fd_pr/res_high_po.sym} 840 -400 2 1 {name=RZ
 W=1
-L=26
+L=30
 mult=1
 model=res_high_po
 spiceprefix=X
 }
-T {8.8 kohm: a left-half-plane zero
-near 8 MHz, the lead that the inn
-pole takes away; margin 67 deg or more} 990 -440 0 0 0.25 0.25 {}
+T {10.2 kohm: a left-half-plane zero
+near 6 MHz, the lead that the inn
+pole takes away; margin 71 deg or more} 990 -440 0 0 0.25 0.25 {}
 N 820 -400 790 -400 {lab=vss}
 C {lab_pin.sym} 790 -400 0 0 {name=l11 lab=vss}
 N 840 -430 840 -460 {lab=out}
