@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {buffer} 0 -400 0 0 0.4 0.4 {}
-T {20 uA, not more: the sink sits near its knee at the idle output, and more current makes the
-gain rise with the pulse (+0.19 % at 500 mV with 40 uA, 0.03 % here)} 0 -350 0 0 0.25 0.25 {}
+T {20 uA, not more: more current lowers the idle output toward the sink's knee and makes the gain
+rise with the pulse (+0.19 % at 500 mV with 40 uA in the first cut, -0.02 % here)} 0 -350 0 0 0.25 0.25 {}
 C {ipin.sym} 120 -60 0 0 {name=p1 lab=in}
 C {opin.sym} 900 20 0 0 {name=p2 lab=out}
 C {ipin.sym} 120 100 0 0 {name=p3 lab=vbn}
@@ -64,13 +64,13 @@ C {lab_pin.sym} 360 180 0 1 {name=l2 lab=vss}
 N 300 260 360 260 {lab=vss}
 C {lab_pin.sym} 360 260 0 1 {name=l3 lab=vss}
 T {M1: body on source (deep n-well): no body effect;
-weak inversion: Vgs 0.43 to 0.49 V, idle out
->= 0.21 V at ss_cold; gm 0.44 mS at ss_hot} 380 -120 0 0 0.2 0.2 {}
+weak inversion: Vgs 0.38 to 0.49 V, idle out
+>= 0.21 V at ss_cold; gm 0.46 mS at ss_hot} 380 -120 0 0 0.2 0.2 {}
 T {M2A to M2C: 16 strips of three vbn units in series,
-20 uA at the units' Vdsat; 12 times the gate area of
-four units, so the sink's flicker, which reaches out
-unshaped, falls by 3.5; the knee moves down too
-(95% of the current at 0.14 V, ss_cold)} 450 200 0 0 0.2 0.2 {}
+the current of four units (18 to 30 uA over corners) at
+12 times their gate area, so the sink's flicker, which
+reaches out unshaped, falls by 3.5; M2A's Vdsat 0.07 to
+0.11 V, the knee lower (95% of the current at 0.14 V, ss_cold)} 450 200 0 0 0.2 0.2 {}
 T {CO: 7.7 pF, with the 1.5 pF of load 9.2 pF: the
 follower's noise is kT gamma / C, so 22 e- at ss_hot
-rather than 47; the sink slews 2.2 V/us down} 830 170 0 0 0.2 0.2 {}
+rather than 47; the sink slews 2 V/us or more down} 830 170 0 0 0.2 0.2 {}

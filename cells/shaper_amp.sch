@@ -60,8 +60,8 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-T {tail 60 uA (6 x MB2), Vdsat 0.08 V:
-keeps 0.38 V at ss_cold, 1.7 V,
+T {tail 60 uA (6 x MB2), Vdsat 0.07 to
+0.11 V: keeps 0.31 V at ss_cold, 1.7 V,
 inputs at vbl} 300 -810 0 0 0.25 0.25 {}
 N 420 -630 420 -700 {lab=vdd}
 N 420 -600 510 -600 {lab=vdd}
@@ -80,9 +80,9 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {as M1; its 1.0 pF at inn and
+T {as M1; its 0.85 pF at inn and
 the tap's 10 kohm: a pole near
-13 MHz, which RZ's zero offsets} 20 -380 0 0 0.25 0.25 {}
+15 MHz, which RZ's zero offsets} 20 -380 0 0 0.25 0.25 {}
 N 160 -420 240 -420 {lab=inn}
 N 280 -450 280 -480 {lab=tail}
 N 280 -420 330 -420 {lab=vdd}
@@ -95,7 +95,7 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {lvt, 30 uA in weak inversion: gm 0.50 mS at ss_hot,
+T {lvt, 30 uA in weak inversion: gm 0.48 mS at ss_hot,
 for the white noise; 400 um2 for the flicker. Bodies at
 vdd: the body effect lifts the tail most at 1.9 V, so the
 pair keeps 0.36 V at ff_hot and its gds stays flat over
@@ -119,7 +119,7 @@ spiceprefix=X
 }
 T {mirror diode, 30 uA, W/L 60: weak
 inversion, so its Vgs leaves room
-for RS3; d at 0.80 V at every corner} 130 -20 0 0 0.25 0.25 {}
+for RS3; d at 0.79 V at every corner} 130 -20 0 0 0.25 0.25 {}
 N 280 -130 280 -100 {lab=s3}
 C {lab_wire.sym} 280 -115 3 0 {name=l19 lab=s3}
 C {sky130_fd_pr/res_high_po.sym} 280 -70 0 0 {name=RS3
@@ -155,7 +155,7 @@ spiceprefix=X
 }
 N 580 -70 610 -70 {lab=vss}
 C {lab_pin.sym} 610 -70 0 1 {name=l16 lab=vss}
-T {RS3, RS4: 4.9 kohm, 0.16 V: the mirror's
+T {RS3, RS4: 4.9 kohm, 0.15 V: the mirror's
 noise current falls to about that of RS,
 a quarter of the pair's} 680 -110 0 0 0.25 0.25 {}
 N 560 -160 650 -160 {lab=vss}
