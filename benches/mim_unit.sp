@@ -10,11 +10,11 @@ v2 b 0 dc 0 ac 1
 x4 c 0 0 sky130_fd_pr__res_high_po W=2 L=79.2 mult=1
 v4 c 0 0.1
 * trim ladder RTOP, RS, RBOT
-x5 d 0 0 sky130_fd_pr__res_high_po W=2 L=237.59 mult=1
+x5 d 0 0 sky130_fd_pr__res_high_po W=2 L=235.88 mult=1
 v5 d 0 0.1
-x6 e 0 0 sky130_fd_pr__res_high_po W=10 L=1.603 mult=1
+x6 e 0 0 sky130_fd_pr__res_high_po W=10 L=1.675 mult=1
 v6 e 0 0.1
-x7 f 0 0 sky130_fd_pr__res_high_po W=2 L=49.97 mult=1
+x7 f 0 0 sky130_fd_pr__res_high_po W=2 L=51.24 mult=1
 v7 f 0 0.1
 .control
 ac lin 1 1meg 1meg

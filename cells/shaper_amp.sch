@@ -61,7 +61,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 T {tail 60 uA (6 x MB2), Vdsat 0.07 to
-0.11 V: keeps 0.31 V at ss_cold, 1.7 V,
+0.11 V: keeps 0.38 V at ss_cold, 1.7 V,
 inputs at vbl} 300 -810 0 0 0.25 0.25 {}
 N 420 -630 420 -700 {lab=vdd}
 N 420 -600 510 -600 {lab=vdd}
@@ -80,13 +80,13 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {as M1; its 0.85 pF at inn and
+T {as M1; its 1.0 pF at inn and
 the tap's 10 kohm: a pole near
-15 MHz, which RZ's zero offsets} 20 -380 0 0 0.25 0.25 {}
+14 MHz, which RZ's zero offsets} 20 -380 0 0 0.25 0.25 {}
 N 160 -420 240 -420 {lab=inn}
 N 280 -450 280 -480 {lab=tail}
-N 280 -420 330 -420 {lab=vdd}
-C {lab_pin.sym} 330 -420 0 1 {name=l22 lab=vdd}
+N 280 -420 380 -420 {lab=tail}
+N 380 -420 380 -480 {lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -420 0 1 {name=M1
 W=400
 L=1
@@ -95,36 +95,36 @@ mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {lvt, 30 uA in weak inversion: gm 0.48 mS at ss_hot,
-for the white noise; 400 um2 for the flicker. Bodies at
-vdd: the body effect lifts the tail most at 1.9 V, so the
-pair keeps 0.36 V at ff_hot and its gds stays flat over
-the pulse (INL 0.20 to 0.11%); the tail keeps 0.31 V at ss_cold} 620 -560 0 0 0.25 0.25 {}
+T {lvt, bodies on the tail, 30 uA in weak inversion:
+gm 0.47 mS at ss_hot, for the white noise; 400 um2 for
+the flicker; |Vgs| 0.29 to 0.62 V: the pair keeps 0.27 V
+at ff_hot, where its gds over the pulse sets the INL,
+and the tail keeps 0.38 V at ss_cold} 620 -560 0 0 0.25 0.25 {}
 N 600 -420 680 -420 {lab=inp}
 N 560 -450 560 -480 {lab=tail}
-N 560 -420 510 -420 {lab=vdd}
-C {lab_pin.sym} 510 -420 0 0 {name=l23 lab=vdd}
+N 560 -420 460 -420 {lab=tail}
+N 460 -420 460 -480 {lab=tail}
 N 280 -390 280 -240 {lab=d}
 N 280 -240 280 -190 {lab=d}
 N 280 -240 420 -240 {lab=d}
 N 420 -240 420 -160 {lab=d}
 C {lab_wire.sym} 280 -320 3 0 {name=l6 lab=d}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -160 0 1 {name=M3
-W=120
+W=160
 L=2
-nf=12
+nf=16
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-T {mirror diode, 30 uA, W/L 60: weak
+T {mirror diode, 30 uA, W/L 80: weak
 inversion, so its Vgs leaves room
-for RS3; d at 0.79 V at every corner} 130 -20 0 0 0.25 0.25 {}
+for RS3; d at 0.71 to 0.74 V over corners} 130 -20 0 0 0.25 0.25 {}
 N 280 -130 280 -100 {lab=s3}
 C {lab_wire.sym} 280 -115 3 0 {name=l19 lab=s3}
 C {sky130_fd_pr/res_high_po.sym} 280 -70 0 0 {name=RS3
 W=1
-L=14
+L=10
 mult=1
 model=res_high_po
 spiceprefix=X
@@ -136,9 +136,9 @@ C {lab_pin.sym} 190 -160 0 0 {name=l7 lab=vss}
 N 320 -160 420 -160 {lab=d}
 N 420 -160 520 -160 {lab=d}
 C {sky130_fd_pr/nfet_01v8.sym} 540 -160 0 0 {name=M4
-W=120
+W=160
 L=2
-nf=12
+nf=16
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -148,14 +148,14 @@ N 560 -130 560 -100 {lab=s4}
 C {lab_wire.sym} 560 -115 3 0 {name=l20 lab=s4}
 C {sky130_fd_pr/res_high_po.sym} 560 -70 0 1 {name=RS4
 W=1
-L=14
+L=10
 mult=1
 model=res_high_po
 spiceprefix=X
 }
 N 580 -70 610 -70 {lab=vss}
 C {lab_pin.sym} 610 -70 0 1 {name=l16 lab=vss}
-T {RS3, RS4: 4.9 kohm, 0.15 V: the mirror's
+T {RS3, RS4: 3.5 kohm, 0.11 V: the mirror's
 noise current falls to about that of RS,
 a quarter of the pair's} 680 -110 0 0 0.25 0.25 {}
 N 560 -160 650 -160 {lab=vss}
@@ -168,14 +168,14 @@ N 1140 -250 1140 -160 {lab=x}
 N 1140 -160 1180 -160 {lab=x}
 C {lab_wire.sym} 720 -250 0 0 {name=l9 lab=x}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 -310 2 1 {name=CC
-W=44
-L=44
+W=40
+L=40
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X
 }
-T {3.9 pF: loop crossover 3.0 to
-4.8 MHz at code 0 (beta 0.23)
+T {3.2 pF: loop crossover 3.6 to
+5.4 MHz at code 0 (beta 0.23)
 with the pair's gm of 0.5 mS} 990 -340 0 0 0.25 0.25 {}
 N 840 -280 840 -250 {lab=x}
 N 840 -340 840 -370 {lab=z}
@@ -188,8 +188,8 @@ model=res_high_po
 spiceprefix=X
 }
 T {10.2 kohm: a left-half-plane zero
-near 6 MHz, the lead that the inn
-pole takes away; margin 71 deg or more} 990 -440 0 0 0.25 0.25 {}
+near 7 MHz, the lead that the inn
+pole takes away; margin 67 deg or more} 990 -440 0 0 0.25 0.25 {}
 N 820 -400 790 -400 {lab=vss}
 C {lab_pin.sym} 790 -400 0 0 {name=l11 lab=vss}
 N 840 -430 840 -460 {lab=out}
@@ -215,22 +215,22 @@ N 1220 -460 1220 -380 {lab=out}
 N 1220 -380 1220 -190 {lab=out}
 N 1220 -380 1320 -380 {lab=out}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -160 0 0 {name=M6
-W=240
+W=320
 L=2
-nf=24
+nf=32
 mult=1
 model=nfet_01v8
 spiceprefix=X
 }
 T {2 x M3 over RS3 / 2 (RS6A, RS6B): 60 uA with
 x at the mirror's level, so a change of the bias
-current gives no offset; gm 0.3 mS degenerated} 1060 -20 0 0 0.25 0.25 {}
+current gives no offset; gm 0.4 mS degenerated} 1060 -20 0 0 0.25 0.25 {}
 N 1220 -130 1220 -100 {lab=s6}
 N 1220 -100 1400 -100 {lab=s6}
 C {lab_wire.sym} 1310 -100 0 0 {name=l21 lab=s6}
 C {sky130_fd_pr/res_high_po.sym} 1220 -70 0 0 {name=RS6A
 W=1
-L=14
+L=10
 mult=1
 model=res_high_po
 spiceprefix=X
@@ -239,7 +239,7 @@ N 1200 -70 1170 -70 {lab=vss}
 C {lab_pin.sym} 1170 -70 0 0 {name=l17 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1400 -70 0 1 {name=RS6B
 W=1
-L=14
+L=10
 mult=1
 model=res_high_po
 spiceprefix=X

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {trim_ladder} -400 -1330 0 0 0.5 0.5 {}
-T {taps even in beta = 1/K: beta(code) = (1 + s (16 - code)) / K0, s = 0.30 / 31, K0 = 5.14, set for 10 mV/fC in the shaper's step bench
+T {taps even in beta = 1/K: beta(code) = (1 + s (16 - code)) / K0, s = 0.30 / 31, K0 = 5.02, set for 10 mV/fC in the shaper's step bench
 Rtot 50 kohm at tt: the tap sees about 8 kohm, whose noise the amp multiplies by K; 16 uA of load at the top of the swing
 each length from a one-device run of the kit's res_high_po at tt
 switch k of a level passes node k to node k/2; gates alternate t_ib, t_i on the NMOS and t_i, t_ib on the PMOS, so the even ones close at t_i = 0} -400 -1270 0 0 0.25 0.25 {}
@@ -23,12 +23,12 @@ N -120 -880 0 -880 {lab=top}
 N 0 -880 0 -830 {lab=top}
 C {sky130_fd_pr/res_high_po.sym} 0 -800 0 0 {name=RTOP
 W=2
-L=237.59
+L=235.88
 mult=1
 model=res_high_po
 spiceprefix=X
 }
-T {RTOP: 38.77 kohm,
+T {RTOP: 38.49 kohm,
 (1 - beta(0)) Rtot} 150 -830 0 0 0.25 0.25 {}
 N -20 -800 -60 -800 {lab=vss}
 C {lab_pin.sym} -60 -800 0 0 {name=l1 lab=vss}
@@ -37,12 +37,12 @@ N 0 -740 40 -740 {lab=n[0]}
 C {lab_pin.sym} 40 -740 0 1 {name=l2 lab=n[0]}
 C {sky130_fd_pr/res_high_po.sym} 0 -630 0 0 {name=RS[0:30]
 W=10
-L=1.603
+L=1.675
 mult=1
 model=res_high_po
 spiceprefix=X
 }
-T {RS[c], n[c] to n[c+1]: 94.1 ohm,
+T {RS[c], n[c] to n[c+1]: 96.4 ohm,
 (s / K0) Rtot; W 10: the heads, about 45%,
 track the body to about 1% over corners} 150 -660 0 0 0.25 0.25 {}
 N -20 -630 -60 -630 {lab=vss}
@@ -55,12 +55,12 @@ N 0 -570 40 -570 {lab=n[1:31] bus=true}
 C {lab_pin.sym} 40 -570 0 1 {name=l5 lab=n[1:31]}
 C {sky130_fd_pr/res_high_po.sym} 0 -460 0 0 {name=RBOT
 W=2
-L=49.97
+L=51.24
 mult=1
 model=res_high_po
 spiceprefix=X
 }
-T {RBOT: 8.31 kohm,
+T {RBOT: 8.52 kohm,
 beta(31) Rtot} 150 -490 0 0 0.25 0.25 {}
 N -20 -460 -60 -460 {lab=vss}
 C {lab_pin.sym} -60 -460 0 0 {name=l6 lab=vss}
