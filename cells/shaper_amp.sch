@@ -157,7 +157,7 @@ N 580 -70 610 -70 {lab=vss}
 C {lab_pin.sym} 610 -70 0 1 {name=l16 lab=vss}
 T {RS3, RS4: 3.5 kohm, 0.11 V: the mirror's
 noise current falls to about that of RS,
-a quarter of the pair's} 680 -110 0 0 0.25 0.25 {}
+a third of the pair's} 680 -110 0 0 0.25 0.25 {}
 N 560 -160 650 -160 {lab=vss}
 C {lab_pin.sym} 650 -160 0 1 {name=l8 lab=vss}
 N 560 -390 560 -250 {lab=x}
