@@ -1,12 +1,12 @@
 * Every time constant is 6 Ru Cu, so the three poles track and the peak does not move over
 * corners. Ru is res_high_po W 2 L 79.2 (13.06 kohm at tt), Cu a cap_mim_m3_2 stacked over a
-* cap_mim_m3_1, both 38.2 x 38.2 um (5.88 pF at tt); both from the mim_unit bench. The kT/C
-* terms of Cd and C1 dominate the shaper's noise, so the units are six times the first cut's
-* capacitance at its time constant. Cd/C1 = 1.5: R1 loads node a, and a larger Cd keeps Rd's
-* noise down. No pole-zero element: a fixed one could not follow Mf.
+* cap_mim_m3_1, both 37.5 x 37.5 um (5.67 pF at tt), each from the mim_unit bench; Cu's size
+* sets the peaking time (shaper_step). The kT/C terms of Cd and C1 dominate the shaper's noise,
+* so Cu is about six times the first cut's unit and Ru a sixth. Cd/C1 = 1.5: R1 loads node a,
+* and a larger Cd keeps Rd's noise down. No pole-zero element: a fixed one could not follow Mf.
 * shaper_net brings the ladder's tap and the amp's inverting input out apart for the loop bench
 .subckt shaper_net in out tap inn t0 t1 t2 t3 t4 vbl vbn vdd vss
-* Cd = 3 Cu = 17.6 pF, the follower's load (tau_d = Rd Cd = 2 Ru x 3 Cu)
+* Cd = 3 Cu = 17.0 pF, the follower's load (tau_d = Rd Cd = 2 Ru x 3 Cu)
 XCD1 a in sky130_fd_pr__cap_mim_m3_1 W=37.5 L=37.5 MF=1 m=1
 XCD1S a in sky130_fd_pr__cap_mim_m3_2 W=37.5 L=37.5 MF=1 m=1
 XCD2 a in sky130_fd_pr__cap_mim_m3_1 W=37.5 L=37.5 MF=1 m=1
@@ -16,7 +16,7 @@ XCD3S a in sky130_fd_pr__cap_mim_m3_2 W=37.5 L=37.5 MF=1 m=1
 * Rd = 2 Ru = 26.1 kohm to the baseline
 XRD1 a rd1 vss sky130_fd_pr__res_high_po W=2 L=79.2 mult=1 m=1
 XRD2 rd1 vbl vss sky130_fd_pr__res_high_po W=2 L=79.2 mult=1 m=1
-* R1 = 3 Ru = 39.2 kohm, C1 = 2 Cu = 11.8 pF (tau_1 = 3 Ru x 2 Cu)
+* R1 = 3 Ru = 39.2 kohm, C1 = 2 Cu = 11.3 pF (tau_1 = 3 Ru x 2 Cu)
 XR11 a r11 vss sky130_fd_pr__res_high_po W=2 L=79.2 mult=1 m=1
 XR12 r11 r12 vss sky130_fd_pr__res_high_po W=2 L=79.2 mult=1 m=1
 XR13 r12 b vss sky130_fd_pr__res_high_po W=2 L=79.2 mult=1 m=1
