@@ -73,4 +73,4 @@ reaches out unshaped, falls by 3.5; M2A's Vdsat 0.07 to
 0.11 V, the knee lower (95% of the current at 0.14 V, ss_cold)} 450 200 0 0 0.2 0.2 {}
 T {CO: 7.7 pF, with the 1.5 pF of load 9.2 pF: the
 follower's noise is kT gamma / C, so 22 e- at ss_hot
-rather than 47; the sink slews 2 V/us or more down} 830 170 0 0 0.2 0.2 {}
+rather than 47; the sink slews 1.8 V/us or more down} 830 170 0 0 0.2 0.2 {}
