@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {bias} 0 -860 0 0 0.4 0.4 {}
-C {opin.sym} 3000 -90 0 0 {name=p1 lab=vbn}
-C {opin.sym} 3000 -330 0 0 {name=p2 lab=vbp}
-C {opin.sym} 1780 -360 0 0 {name=p3 lab=vbcn}
+C {opin.sym} 3400 100 0 0 {name=p1 lab=vbn}
+C {opin.sym} 3400 -340 0 0 {name=p2 lab=vbp}
+C {opin.sym} 3400 -100 0 0 {name=p3 lab=vbcn}
 C {opin.sym} 2080 -320 0 0 {name=p4 lab=vbcp}
-C {opin.sym} 2500 -80 0 0 {name=p5 lab=vgf}
+C {opin.sym} 4600 -300 0 0 {name=p5 lab=vgf}
 C {iopin.sym} 40 -600 0 1 {name=p6 lab=vdd}
 C {iopin.sym} 40 160 0 1 {name=p7 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 -200 0 1 {name=MN1
@@ -31,20 +31,100 @@ C {sky130_fd_pr/pfet_01v8.sym} 1280 -460 0 0 {name=MP2
 W=6
 L=1
 nf=1}
-C {sky130_fd_pr/nfet_01v8.sym} 2680 -160 0 0 {name=MFN
-W=0.42
-L=19}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -30 0 0 {name=CFN
+C {sky130_fd_pr/pfet_01v8.sym} 1680 -460 0 0 {name=MP3
+W=6
+L=1
+nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 -200 0 0 {name=MNS
+W=15
+L=1
+nf=1}
+C {sky130_fd_pr/res_high_po.sym} 1700 -110 0 0 {name=RSR
+W=1
+L=60}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 -200 0 0 {name=MN4
+W=2
+L=1
+nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1980 -460 0 0 {name=MP4
+W=2
+L=4
+nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 -40 0 0 {name=MGA
+W=10
+L=1
+nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2580 -40 0 0 {name=MGB
+W=10
+L=1
+nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 -440 0 0 {name=MBP
+W=1
+L=0.5
+nf=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -420 2 1 {name=CFP
 W=32
 L=32
-MF=1}
-C {sky130_fd_pr/nfet_01v8.sym} 2680 -400 0 0 {name=MFP
+MF=1
+model=cap_mim_m3_1}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 -200 0 0 {name=MBC
+W=1
+L=0.5
+nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 40 0 0 {name=MBN
+W=1
+L=0.5
+nf=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 40 0 0 {name=CFN
+W=50
+L=50
+MF=1
+model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3560 -420 2 1 {name=CH
+W=22
+L=22
+MF=1
+model=cap_mim_m3_1}
+C {sky130_fd_pr/nfet_01v8.sym} 3540 -280 0 0 {name=MH
 W=0.42
-L=19}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -420 2 1 {name=CFP
-W=32
-L=32
-MF=1}
+L=7
+nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 3680 -460 0 0 {name=MI1P
+W=0.42
+L=2
+nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3680 -300 0 0 {name=MI1N
+W=0.42
+L=2
+nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 3880 -460 0 0 {name=MI2P
+W=0.42
+L=1
+nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 3880 -300 0 0 {name=MI2N
+W=0.42
+L=1
+nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 4080 -40 0 0 {name=MNN[12:0]
+W=0.42
+L=1
+nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 4280 -40 0 0 {name=MNW
+W=10.5
+L=1
+nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 4280 -460 0 0 {name=MPW
+W=0.42
+L=4
+nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 4480 -460 0 0 {name=MPV
+W=0.42
+L=4
+nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 4680 -200 0 0 {name=MBG
+W=0.42
+L=1
+nf=1}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -460 0 0 {name=MSW
 W=0.42
 L=19}
@@ -54,32 +134,58 @@ L=1}
 C {sky130_fd_pr/nfet_01v8.sym} 640 -200 0 0 {name=MSU
 W=1
 L=1}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 -460 0 0 {name=MP3
-W=6
-L=1
-nf=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 -200 0 0 {name=MN3
-W=2
-L=8
-nf=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 -200 0 0 {name=MN4
-W=2
-L=1
-nf=1}
-C {sky130_fd_pr/pfet_01v8.sym} 1980 -460 0 0 {name=MP4
-W=6
-L=4
-nf=1}
-C {sky130_fd_pr/pfet_01v8.sym} 2280 -160 0 0 {name=MP5
+C {sky130_fd_pr/pfet_01v8.sym} 2280 -160 0 0 {name=MGA4
 W=0.42
 L=19}
-C {sky130_fd_pr/pfet_01v8.sym} 2280 -260 0 0 {name=MP6
+C {sky130_fd_pr/pfet_01v8.sym} 2280 -260 0 0 {name=MGA3
 W=0.42
 L=19}
-C {sky130_fd_pr/pfet_01v8.sym} 2280 -360 0 0 {name=MP7
+C {sky130_fd_pr/pfet_01v8.sym} 2280 -360 0 0 {name=MGA2
 W=0.42
 L=19}
-C {sky130_fd_pr/pfet_01v8.sym} 2280 -460 0 0 {name=MP8
+C {sky130_fd_pr/pfet_01v8.sym} 2580 -160 0 0 {name=MGB4
+W=0.42
+L=19}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 -260 0 0 {name=MGB3
+W=0.42
+L=19}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 -360 0 0 {name=MGB2
+W=0.42
+L=19}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 -460 0 0 {name=MGB1
+W=0.42
+L=19}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 -480 0 0 {name=MRP1
+W=0.42
+L=19}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 -400 0 0 {name=MRP2
+W=0.42
+L=19}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 -240 0 0 {name=MRC1
+W=0.42
+L=19}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 -160 0 0 {name=MRC2
+W=0.42
+L=19}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 0 0 0 {name=MRN1
+W=0.42
+L=19}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 80 0 0 {name=MRN2
+W=0.42
+L=19}
+C {sky130_fd_pr/pfet_01v8.sym} 4080 -160 0 0 {name=MQ4
+W=0.42
+L=19}
+C {sky130_fd_pr/pfet_01v8.sym} 4080 -260 0 0 {name=MQ3
+W=0.42
+L=19}
+C {sky130_fd_pr/pfet_01v8.sym} 4080 -360 0 0 {name=MQ2
+W=0.42
+L=19}
+C {sky130_fd_pr/pfet_01v8.sym} 4080 -460 0 0 {name=MQ1
+W=0.42
+L=19}
+C {sky130_fd_pr/pfet_01v8.sym} 2280 -460 0 0 {name=MGA1
 W=0.42
 L=19}
 C {lab_pin.sym} 240 -460 0 0 {name=l1 lab=vss}
@@ -92,18 +198,83 @@ C {lab_wire.sym} 1300 -140 0 0 {name=l7 lab=ns}
 C {lab_pin.sym} 1400 -200 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} 1620 -460 0 0 {name=l9 lab=pr}
 C {lab_pin.sym} 1920 -200 0 0 {name=l10 lab=nr}
-C {lab_pin.sym} 2200 -460 0 0 {name=l11 lab=pr}
-C {lab_wire.sym} 2300 -410 0 0 {name=l12 lab=ngf3}
-C {lab_wire.sym} 2300 -310 0 0 {name=l13 lab=ngf2}
-C {lab_wire.sym} 2300 -210 0 0 {name=l14 lab=ngf1}
-C {lab_pin.sym} 2620 -400 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 2700 -480 0 1 {name=l16 lab=pr}
-C {lab_pin.sym} 2800 -400 0 1 {name=l17 lab=vss}
-C {lab_pin.sym} 2620 -160 0 0 {name=l18 lab=vdd}
-C {lab_pin.sym} 2700 -240 0 1 {name=l19 lab=nr}
-C {lab_pin.sym} 2800 -160 0 1 {name=l20 lab=vss}
-N 40 -600 3000 -600 {lab=vdd}
-N 40 160 3000 160 {lab=vss}
+C {lab_wire.sym} 1700 -360 0 0 {name=l11 lab=snk}
+C {lab_pin.sym} 1740 -200 0 1 {name=l12 lab=vss}
+C {lab_wire.sym} 1700 -140 0 0 {name=l13 lab=nsr}
+C {lab_pin.sym} 1640 -110 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 2200 -460 0 0 {name=l15 lab=pr}
+C {lab_wire.sym} 2300 -410 0 0 {name=l16 lab=ga3}
+C {lab_wire.sym} 2300 -310 0 0 {name=l17 lab=ga2}
+C {lab_wire.sym} 2300 -210 0 0 {name=l18 lab=ga1}
+C {lab_wire.sym} 2300 -100 0 0 {name=l19 lab=ga}
+C {lab_pin.sym} 2340 -40 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} 2300 20 0 1 {name=l21 lab=nr}
+C {lab_pin.sym} 2500 -460 0 0 {name=l22 lab=pr}
+C {lab_wire.sym} 2600 -410 0 0 {name=l23 lab=gb3}
+C {lab_wire.sym} 2600 -310 0 0 {name=l24 lab=gb2}
+C {lab_wire.sym} 2600 -210 0 0 {name=l25 lab=gb1}
+C {lab_wire.sym} 2600 -100 0 0 {name=l26 lab=gb}
+C {lab_pin.sym} 2640 -40 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 2600 20 0 1 {name=l28 lab=pr}
+C {lab_pin.sym} 2900 -540 0 1 {name=l29 lab=pr}
+C {lab_pin.sym} 2840 -480 0 0 {name=l30 lab=gb}
+C {lab_pin.sym} 2840 -400 0 0 {name=l31 lab=gb}
+C {lab_pin.sym} 2940 -480 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 2940 -400 0 1 {name=l33 lab=vss}
+C {lab_wire.sym} 2900 -440 0 0 {name=l34 lab=rp}
+C {lab_pin.sym} 3080 -500 0 1 {name=l35 lab=pr}
+C {lab_pin.sym} 3020 -440 0 0 {name=l36 lab=hold}
+C {lab_pin.sym} 3120 -440 0 1 {name=l37 lab=vss}
+C {lab_pin.sym} 2900 -300 0 1 {name=l38 lab=snk}
+C {lab_pin.sym} 2840 -240 0 0 {name=l39 lab=ga}
+C {lab_pin.sym} 2840 -160 0 0 {name=l40 lab=ga}
+C {lab_pin.sym} 2940 -240 0 1 {name=l41 lab=vss}
+C {lab_pin.sym} 2940 -160 0 1 {name=l42 lab=vss}
+C {lab_wire.sym} 2900 -200 0 0 {name=l43 lab=rc}
+C {lab_pin.sym} 3080 -260 0 1 {name=l44 lab=snk}
+C {lab_pin.sym} 3020 -200 0 0 {name=l45 lab=hold}
+C {lab_pin.sym} 3120 -200 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 2900 -60 0 1 {name=l47 lab=nr}
+C {lab_pin.sym} 2840 0 0 0 {name=l48 lab=ga}
+C {lab_pin.sym} 2840 80 0 0 {name=l49 lab=ga}
+C {lab_pin.sym} 2940 0 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 2940 80 0 1 {name=l51 lab=vss}
+C {lab_wire.sym} 2900 40 0 0 {name=l52 lab=rn}
+C {lab_pin.sym} 3080 -20 0 1 {name=l53 lab=nr}
+C {lab_pin.sym} 3020 40 0 0 {name=l54 lab=hold}
+C {lab_pin.sym} 3120 40 0 1 {name=l55 lab=vss}
+C {lab_wire.sym} 3560 -340 0 0 {name=l56 lab=hs}
+C {lab_pin.sym} 3500 -280 0 0 {name=l57 lab=nr}
+C {lab_pin.sym} 3600 -280 0 1 {name=l58 lab=vss}
+C {lab_pin.sym} 3620 -380 0 0 {name=l59 lab=hs}
+C {lab_pin.sym} 3740 -300 0 1 {name=l60 lab=vss}
+C {lab_wire.sym} 3700 -380 0 0 {name=l61 lab=hb}
+C {lab_pin.sym} 3820 -380 0 0 {name=l62 lab=hb}
+C {lab_pin.sym} 3940 -300 0 1 {name=l63 lab=vss}
+C {lab_wire.sym} 3900 -380 0 0 {name=l64 lab=hold}
+C {lab_pin.sym} 4000 -460 0 0 {name=l65 lab=pr}
+C {lab_wire.sym} 4100 -410 0 0 {name=l66 lab=nq3}
+C {lab_wire.sym} 4100 -310 0 0 {name=l67 lab=nq2}
+C {lab_wire.sym} 4100 -210 0 0 {name=l68 lab=nq1}
+C {lab_wire.sym} 4100 -100 0 0 {name=l69 lab=gn}
+C {lab_pin.sym} 4140 -40 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} 4240 -40 0 0 {name=l71 lab=gn}
+C {lab_pin.sym} 4340 -40 0 1 {name=l72 lab=vss}
+C {lab_wire.sym} 4300 -250 0 0 {name=l73 lab=pw}
+C {lab_pin.sym} 4440 -460 0 0 {name=l74 lab=pw}
+C {lab_pin.sym} 4700 -260 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 4620 -200 0 0 {name=l76 lab=hold}
+C {lab_pin.sym} 4740 -200 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 4700 -140 0 1 {name=l78 lab=vgf}
+C {lab_pin.sym} 2900 -340 0 0 {name=l79 lab=vbp}
+C {lab_pin.sym} 2900 -100 0 0 {name=l80 lab=vbcn}
+C {lab_pin.sym} 2900 140 0 0 {name=l81 lab=vbn}
+C {lab_pin.sym} 3080 -100 0 0 {name=l82 lab=vbcn}
+C {lab_pin.sym} 3080 100 0 0 {name=l83 lab=vbn}
+C {lab_pin.sym} 3200 100 0 1 {name=l84 lab=vss}
+C {lab_pin.sym} 3200 -20 0 1 {name=l85 lab=vbn}
+N 40 -600 4760 -600 {lab=vdd}
+N 40 160 4760 160 {lab=vss}
 N 240 -460 280 -460 {lab=vss}
 N 320 -600 320 -490 {lab=vdd}
 N 320 -490 320 -460 {lab=vdd}
@@ -148,15 +319,16 @@ N 1240 -80 1240 160 {lab=vss}
 N 1620 -460 1660 -460 {lab=pr}
 N 1700 -600 1700 -490 {lab=vdd}
 N 1700 -490 1700 -460 {lab=vdd}
-N 1700 -430 1700 -360 {lab=vbcn}
-N 1700 -360 1700 -300 {lab=vbcn}
-N 1700 -300 1700 -230 {lab=vbcn}
-N 1700 -360 1780 -360 {lab=vbcn}
-N 1660 -200 1640 -200 {lab=vbcn}
-N 1640 -200 1640 -300 {lab=vbcn}
-N 1640 -300 1700 -300 {lab=vbcn}
-N 1700 -200 1700 -170 {lab=vss}
-N 1700 -170 1700 160 {lab=vss}
+N 1700 -430 1700 -360 {lab=snk}
+N 1700 -360 1700 -300 {lab=snk}
+N 1700 -300 1700 -230 {lab=snk}
+N 1660 -200 1640 -200 {lab=snk}
+N 1640 -200 1640 -300 {lab=snk}
+N 1640 -300 1700 -300 {lab=snk}
+N 1700 -200 1740 -200 {lab=vss}
+N 1700 -170 1700 -140 {lab=nsr}
+N 1640 -110 1680 -110 {lab=vss}
+N 1700 -80 1700 160 {lab=vss}
 N 2000 -600 2000 -490 {lab=vdd}
 N 2000 -490 2000 -460 {lab=vdd}
 N 1960 -460 1940 -460 {lab=vbcp}
@@ -179,36 +351,176 @@ N 2240 -260 2240 -160 {lab=pr}
 N 2240 -160 2260 -160 {lab=pr}
 N 2300 -600 2300 -490 {lab=vdd}
 N 2300 -490 2300 -460 {lab=vdd}
-N 2300 -430 2300 -410 {lab=ngf3}
-N 2300 -410 2300 -390 {lab=ngf3}
-N 2300 -330 2300 -310 {lab=ngf2}
-N 2300 -310 2300 -290 {lab=ngf2}
-N 2300 -230 2300 -210 {lab=ngf1}
-N 2300 -210 2300 -190 {lab=ngf1}
-N 2300 -130 2300 -80 {lab=vgf}
-N 2300 -80 2500 -80 {lab=vgf}
+N 2300 -430 2300 -410 {lab=ga3}
+N 2300 -410 2300 -390 {lab=ga3}
+N 2300 -330 2300 -310 {lab=ga2}
+N 2300 -310 2300 -290 {lab=ga2}
+N 2300 -230 2300 -210 {lab=ga1}
+N 2300 -210 2300 -190 {lab=ga1}
 N 2300 -360 2420 -360 {lab=vdd}
 N 2300 -260 2420 -260 {lab=vdd}
 N 2300 -160 2420 -160 {lab=vdd}
 N 2420 -600 2420 -360 {lab=vdd}
 N 2420 -360 2420 -260 {lab=vdd}
 N 2420 -260 2420 -160 {lab=vdd}
-N 2620 -400 2660 -400 {lab=vdd}
-N 2700 -430 2700 -480 {lab=pr}
-N 2700 -400 2800 -400 {lab=vss}
-N 2700 -370 2700 -330 {lab=vbp}
-N 2700 -330 2900 -330 {lab=vbp}
-N 2900 -330 3000 -330 {lab=vbp}
-N 2900 -600 2900 -450 {lab=vdd}
-N 2900 -390 2900 -330 {lab=vbp}
-N 2620 -160 2660 -160 {lab=vdd}
-N 2700 -190 2700 -240 {lab=nr}
-N 2700 -160 2800 -160 {lab=vss}
-N 2700 -130 2700 -90 {lab=vbn}
-N 2700 -90 2900 -90 {lab=vbn}
-N 2900 -90 3000 -90 {lab=vbn}
-N 2900 -90 2900 -60 {lab=vbn}
-N 2900 0 2900 160 {lab=vss}
+N 2300 -130 2300 -100 {lab=ga}
+N 2300 -100 2300 -70 {lab=ga}
+N 2300 -100 2240 -100 {lab=ga}
+N 2240 -100 2240 -40 {lab=ga}
+N 2240 -40 2260 -40 {lab=ga}
+N 2300 -40 2340 -40 {lab=vss}
+N 2300 -10 2300 20 {lab=nr}
+N 2500 -460 2540 -460 {lab=pr}
+N 2540 -460 2560 -460 {lab=pr}
+N 2540 -460 2540 -360 {lab=pr}
+N 2540 -360 2560 -360 {lab=pr}
+N 2540 -360 2540 -260 {lab=pr}
+N 2540 -260 2560 -260 {lab=pr}
+N 2540 -260 2540 -160 {lab=pr}
+N 2540 -160 2560 -160 {lab=pr}
+N 2600 -600 2600 -490 {lab=vdd}
+N 2600 -490 2600 -460 {lab=vdd}
+N 2600 -430 2600 -410 {lab=gb3}
+N 2600 -410 2600 -390 {lab=gb3}
+N 2600 -330 2600 -310 {lab=gb2}
+N 2600 -310 2600 -290 {lab=gb2}
+N 2600 -230 2600 -210 {lab=gb1}
+N 2600 -210 2600 -190 {lab=gb1}
+N 2600 -360 2720 -360 {lab=vdd}
+N 2600 -260 2720 -260 {lab=vdd}
+N 2600 -160 2720 -160 {lab=vdd}
+N 2720 -600 2720 -360 {lab=vdd}
+N 2720 -360 2720 -260 {lab=vdd}
+N 2720 -260 2720 -160 {lab=vdd}
+N 2600 -130 2600 -100 {lab=gb}
+N 2600 -100 2600 -70 {lab=gb}
+N 2600 -100 2540 -100 {lab=gb}
+N 2540 -100 2540 -40 {lab=gb}
+N 2540 -40 2560 -40 {lab=gb}
+N 2600 -40 2640 -40 {lab=vss}
+N 2600 -10 2600 20 {lab=pr}
+N 2900 -540 2900 -510 {lab=pr}
+N 2840 -480 2860 -480 {lab=gb}
+N 2900 -480 2940 -480 {lab=vss}
+N 2900 -450 2900 -440 {lab=rp}
+N 2900 -440 2900 -430 {lab=rp}
+N 2840 -400 2860 -400 {lab=gb}
+N 2900 -400 2940 -400 {lab=vss}
+N 2900 -370 2900 -340 {lab=vbp}
+N 3080 -500 3080 -470 {lab=pr}
+N 3020 -440 3040 -440 {lab=hold}
+N 3080 -440 3120 -440 {lab=vss}
+N 3080 -410 3080 -340 {lab=vbp}
+N 2900 -340 3080 -340 {lab=vbp}
+N 3080 -340 3200 -340 {lab=vbp}
+N 3200 -340 3400 -340 {lab=vbp}
+N 3200 -600 3200 -450 {lab=vdd}
+N 3200 -390 3200 -340 {lab=vbp}
+N 2900 -300 2900 -270 {lab=snk}
+N 2840 -240 2860 -240 {lab=ga}
+N 2900 -240 2940 -240 {lab=vss}
+N 2900 -210 2900 -200 {lab=rc}
+N 2900 -200 2900 -190 {lab=rc}
+N 2840 -160 2860 -160 {lab=ga}
+N 2900 -160 2940 -160 {lab=vss}
+N 2900 -130 2900 -100 {lab=vbcn}
+N 3080 -260 3080 -230 {lab=snk}
+N 3020 -200 3040 -200 {lab=hold}
+N 3080 -200 3120 -200 {lab=vss}
+N 3080 -170 3080 -100 {lab=vbcn}
+N 3080 -100 3400 -100 {lab=vbcn}
+N 2900 -60 2900 -30 {lab=nr}
+N 2840 0 2860 0 {lab=ga}
+N 2900 0 2940 0 {lab=vss}
+N 2900 30 2900 40 {lab=rn}
+N 2900 40 2900 50 {lab=rn}
+N 2840 80 2860 80 {lab=ga}
+N 2900 80 2940 80 {lab=vss}
+N 2900 110 2900 140 {lab=vbn}
+N 3080 -20 3080 10 {lab=nr}
+N 3020 40 3040 40 {lab=hold}
+N 3080 40 3120 40 {lab=vss}
+N 3080 70 3080 100 {lab=vbn}
+N 3200 -20 3200 10 {lab=vbn}
+N 3200 70 3200 100 {lab=vss}
+N 3400 100 3420 100 {lab=vbn}
+N 3560 -600 3560 -450 {lab=vdd}
+N 3560 -390 3560 -340 {lab=hs}
+N 3560 -340 3560 -310 {lab=hs}
+N 3500 -280 3520 -280 {lab=nr}
+N 3560 -280 3600 -280 {lab=vss}
+N 3560 -250 3560 160 {lab=vss}
+N 3620 -380 3640 -380 {lab=hs}
+N 3640 -460 3640 -380 {lab=hs}
+N 3640 -380 3640 -300 {lab=hs}
+N 3640 -460 3660 -460 {lab=hs}
+N 3640 -300 3660 -300 {lab=hs}
+N 3700 -600 3700 -490 {lab=vdd}
+N 3700 -490 3700 -460 {lab=vdd}
+N 3700 -430 3700 -380 {lab=hb}
+N 3700 -380 3700 -330 {lab=hb}
+N 3700 -300 3740 -300 {lab=vss}
+N 3700 -270 3700 160 {lab=vss}
+N 3820 -380 3840 -380 {lab=hb}
+N 3840 -460 3840 -380 {lab=hb}
+N 3840 -380 3840 -300 {lab=hb}
+N 3840 -460 3860 -460 {lab=hb}
+N 3840 -300 3860 -300 {lab=hb}
+N 3900 -600 3900 -490 {lab=vdd}
+N 3900 -490 3900 -460 {lab=vdd}
+N 3900 -430 3900 -380 {lab=hold}
+N 3900 -380 3900 -330 {lab=hold}
+N 3900 -300 3940 -300 {lab=vss}
+N 3900 -270 3900 160 {lab=vss}
+N 4000 -460 4040 -460 {lab=pr}
+N 4040 -460 4060 -460 {lab=pr}
+N 4040 -460 4040 -360 {lab=pr}
+N 4040 -360 4060 -360 {lab=pr}
+N 4040 -360 4040 -260 {lab=pr}
+N 4040 -260 4060 -260 {lab=pr}
+N 4040 -260 4040 -160 {lab=pr}
+N 4040 -160 4060 -160 {lab=pr}
+N 4100 -600 4100 -490 {lab=vdd}
+N 4100 -490 4100 -460 {lab=vdd}
+N 4100 -430 4100 -410 {lab=nq3}
+N 4100 -410 4100 -390 {lab=nq3}
+N 4100 -330 4100 -310 {lab=nq2}
+N 4100 -310 4100 -290 {lab=nq2}
+N 4100 -230 4100 -210 {lab=nq1}
+N 4100 -210 4100 -190 {lab=nq1}
+N 4100 -360 4200 -360 {lab=vdd}
+N 4100 -260 4200 -260 {lab=vdd}
+N 4100 -160 4200 -160 {lab=vdd}
+N 4200 -600 4200 -360 {lab=vdd}
+N 4200 -360 4200 -260 {lab=vdd}
+N 4200 -260 4200 -160 {lab=vdd}
+N 4100 -130 4100 -100 {lab=gn}
+N 4100 -100 4100 -70 {lab=gn}
+N 4100 -100 4040 -100 {lab=gn}
+N 4040 -100 4040 -40 {lab=gn}
+N 4040 -40 4060 -40 {lab=gn}
+N 4100 -40 4140 -40 {lab=vss}
+N 4100 -10 4100 160 {lab=vss}
+N 4240 -40 4260 -40 {lab=gn}
+N 4300 -40 4340 -40 {lab=vss}
+N 4300 -10 4300 160 {lab=vss}
+N 4300 -600 4300 -490 {lab=vdd}
+N 4300 -490 4300 -460 {lab=vdd}
+N 4260 -460 4240 -460 {lab=pw}
+N 4240 -460 4240 -400 {lab=pw}
+N 4240 -400 4300 -400 {lab=pw}
+N 4300 -430 4300 -400 {lab=pw}
+N 4300 -400 4300 -250 {lab=pw}
+N 4300 -250 4300 -70 {lab=pw}
+N 4440 -460 4460 -460 {lab=pw}
+N 4500 -600 4500 -490 {lab=vdd}
+N 4500 -490 4500 -460 {lab=vdd}
+N 4500 -430 4500 -300 {lab=vgf}
+N 4500 -300 4600 -300 {lab=vgf}
+N 4700 -260 4700 -230 {lab=vdd}
+N 4620 -200 4660 -200 {lab=hold}
+N 4700 -200 4740 -200 {lab=vss}
+N 4700 -170 4700 -140 {lab=vgf}
 T {MSW: weak pull-up,
 < 0.5 uA at ff_hot} 420 -500 0 0 0.2 0.2 {}
 T {MSI: sense: su low
@@ -222,9 +534,9 @@ T {start-up} 340 -10 0 0 0.2 0.2 {}
 T {MP1: PMOS unit,
 MP2's current into MN1} 770 -500 0 0 0.2 0.2 {}
 T {MN1: NMOS unit;
-filtered gate: vbn} 770 -130 0 0 0.2 0.2 {}
+filtered: vbn} 770 -130 0 0 0.2 0.2 {}
 T {MP2: PMOS unit;
-filtered gate: vbp} 1410 -500 0 0 0.2 0.2 {}
+filtered: vbp} 1410 -500 0 0 0.2 0.2 {}
 T {MN2: four units:
 1:4 sets I*RS = Vov/2} 1420 -260 0 0 0.2 0.2 {}
 T {RS: 14.3 kohm with heads:
@@ -232,25 +544,51 @@ I*RS = 67 mV, 5 uA at tt
 (MN2's body effect)} 1420 -110 0 0 0.2 0.2 {}
 T {beta multiplier: 5 uA,
 Vov near 0.14 V} 720 10 0 0 0.2 0.2 {}
-T {MP3: PMOS unit:
-5 uA into MN3} 1810 -500 0 0 0.2 0.2 {}
-T {MN3: W/L unit / 8:
-gate 0.25 V above vbn} 1720 -120 0 0 0.2 0.2 {}
-T {MP4: W/L unit / 4:
-gate 0.25 V below vbp} 2020 -420 0 0 0.2 0.2 {}
+T {MP3: PMOS unit: 5 uA
+into the sink replica} 1740 -540 0 0 0.2 0.2 {}
+T {MNS, RSR: one folding-sink
+finger and its resistor (csa_amp's
+sinks are 20 of them): snk is
+their gate, filtered: vbcn} 1500 20 0 0 0.2 0.2 {}
+T {MP4: W/L unit / 12:
+gate 0.3 to 0.5 V below
+vbp, so csa_amp's PMOS
+mirror keeps 0.3 V} 2020 -420 0 0 0.2 0.2 {}
 T {MN4: NMOS unit:
 5 uA out of MP4} 2020 -130 0 0 0.2 0.2 {}
-T {cascode gates} 1720 10 0 0 0.2 0.2 {}
-T {MP5 to MP8: 0.42/76 in series,
-about 10 nA; four, since the
-models stop near L = 20} 2440 -520 0 0 0.2 0.2 {}
-T {MFP: as MFN,
-for vbp} 2740 -520 0 0 0.2 0.2 {}
-T {CFP: 2 pF to vdd, the
-PMOS gates' reference} 3010 -450 0 0 0.2 0.2 {}
-T {MFN: triode, gate at vdd:
-about 500 kohm} 2740 -280 0 0 0.2 0.2 {}
-T {CFN: 2 pF: tau about
-1 us with MFN} 3010 -40 0 0 0.2 0.2 {}
-T {output filters: without them the unit diodes' flicker reaches the output unshaped
-through the buffer's sink (about 140 e-); corner near 160 kHz, settled a few us after power-up} 2030 30 0 0 0.2 0.2 {}
+T {MGA1 to MGA4: 0.42/76
+in series, 9 to 14 nA
+into MGA} 2100 -560 0 0 0.2 0.2 {}
+T {MGA: W 10 on nr: ga is
+about 0.5 V above nr} 2100 80 0 0 0.2 0.2 {}
+T {MGB1 to MGB4, MGB: as
+MGA's, on pr: gb} 2460 80 0 0 0.2 0.2 {}
+T {filters: each pseudo-resistor pair, two 0.42/19 at MGA's or MGB's gate
+voltage (1/450 of its W/L), is 0.15 to 1 Gohm. With CFN (5 pF) vbn's corner
+is 30 to 80 Hz, below the 100 Hz from which the output's noise counts, since
+the buffer's sink takes vbn unshaped; vbp (CFP, 2 pF) and vbcn (csa_amp's
+sink gates, 3.7 pF) feed shaped paths and sit below 300 Hz. The bypass
+switches short them while hold is high} 2760 180 0 0 0.2 0.2 {}
+T {MBP, MBC, MBN: bypass
+switches, on while hold
+is high} 3140 -520 0 0 0.2 0.2 {}
+T {CFP: 2 pF to vdd,
+the PMOS gates' reference} 3240 -460 0 0 0.2 0.2 {}
+T {CFN: 5 pF} 3240 60 0 0 0.2 0.2 {}
+T {CH: 1 pF: hs follows vdd up;
+MH: 0.42/7 on nr, 0.15 uA,
+pulls hs down once the bias
+runs: hold falls at 10 to
+18 us, after the ramp} 3440 -160 0 0 0.2 0.2 {}
+T {MI1P, MI1N: L 2 limits the crossing
+current while hs falls slowly;
+MI2P, MI2N: square hold} 3640 -560 0 0 0.2 0.2 {}
+T {vgf: a replica of the core's ratio.
+MQ1 to MQ4: 9 to 14 nA into 13 copies
+of MF (MNN, W 0.42, L 1); MNW, one
+MFR finger, carries their current times
+MFR/MF's corner-dependent ratio; MPW
+and MPV copy it into MFR, so I0 is about
+1/50 of MQ4's current: 185 to 290 pA} 4000 60 0 0 0.2 0.2 {}
+T {MBG: charges vgf from vdd
+while hold is high} 4620 -100 0 0 0.2 0.2 {}
