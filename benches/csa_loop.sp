@@ -1,7 +1,8 @@
 begonia-charge csa_loop: the charge amplifier's loop gain with its real load, detector {cdet}
 * the loop opens at the high-impedance node inside csa_split; Middlebrook's general method:
 *   Tv = -v(hiz_a)/v(hiz_f), Ti = i(vlp)/(1 - i(vlp)), T = (Tv Ti - 1)/(Tv + Ti + 2)
-* a0_db is |T| at 1 Hz, where MF makes the feedback factor 1
+* a0_db is |T| at 1 Hz, where MF makes the feedback factor 1; pm_reset_deg is the margin with
+* prst high, the power-up state, where the reset switch closes the loop at a feedback factor of 1
 .param vdd=1.8
 .include ../spice/csa.spice
 .include ../spice/shaper.spice
@@ -44,26 +45,39 @@ vblv vbls 0 0.70
 rbl vbls vbl 1k
 .control
 set units=degrees
+let vd = @vsup[dc]
 op
 print v(in) v(hiz_a) v(out) v(xcsa.tail) v(xcsa.fold_p) v(xcsa.fold_n) v(xcsa.xamp.md) v(vgf) v(vbn) v(vbp) v(vbcn) v(vbcp)
-alter vlp acmag = 1
-alter ilp acmag = 0
-ac dec 40 1 1g
-let tv = -v(hiz_a)/v(hiz_f)
-set p1 = $curplot
-alter vlp acmag = 0
-alter ilp acmag = 1
-ac dec 40 1 1g
-let ix = i(vlp)
-let ti = ix/(1 - ix)
-let tv = {$p1}.tv
-let tlp = (tv*ti - 1)/(tv + ti + 2)
-let tmag = abs(tlp)
-let tph = cph(tlp)
-meas ac ugf_hz when tmag=1 fall=1
-meas ac phu find tph when tmag=1 fall=1
-let pm_deg = 180 + phu
-let a0_db = db(tmag[0])
-print pm_deg ugf_hz a0_db
+* the loop in operation, then with prst high (power-up), closed through the reset switch
+foreach reset 0 1
+  if $reset = 1
+    alter vprst dc = $&vd
+  end
+  alter vlp acmag = 1
+  alter ilp acmag = 0
+  ac dec 40 1 1g
+  let tv = -v(hiz_a)/v(hiz_f)
+  set p1 = $curplot
+  alter vlp acmag = 0
+  alter ilp acmag = 1
+  ac dec 40 1 1g
+  let ix = i(vlp)
+  let ti = ix/(1 - ix)
+  let tv = {$p1}.tv
+  let tlp = (tv*ti - 1)/(tv + ti + 2)
+  let tmag = abs(tlp)
+  let tph = cph(tlp)
+  meas ac ugf_hz when tmag=1 fall=1
+  meas ac phu find tph when tmag=1 fall=1
+  if $reset = 0
+    let pm_deg = 180 + phu
+    let a0_db = db(tmag[0])
+    print pm_deg ugf_hz a0_db
+  else
+    let pm_reset_deg = 180 + phu
+    let ugf_reset_hz = ugf_hz
+    print pm_reset_deg ugf_reset_hz
+  end
+end
 .endc
 .end
