@@ -8,7 +8,7 @@ rinj injs inj 50
 xchan in out vref vbl vcal_hi vcal_lo inj az prst t0 t1 t2 t3 t4 cmp vdd 0 channel
 .control
 save out xchan.csaout xchan.vcal_sw xchan.xcsa.hiz
-tran 5n 40u uic
+tran 20n 40u uic
 meas tran base avg v(out) from=28u to=30u
 meas tran top max v(out) from=30u to=34u
 meas tran hiz0 avg v(xchan.xcsa.hiz) from=28u to=30u

@@ -17,7 +17,7 @@ rinj injs inj 50
 xchan in out vref vbl vcal_hi vcal_lo inj az prst t0 t1 t2 t3 t4 cmp vdd 0 channel
 .control
 save out xchan.vcal_sw xchan.xsh.xnet.ao
-tran 5n 174u uic
+tran 20n 174u uic
 echo "# charge_fc peak_mv: the linearity bench's peaks at code 16" > pulses.txt
 compose charges values 0.5 1 2 5 10 20 30 40 50
 let k = 0
