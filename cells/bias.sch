@@ -107,11 +107,11 @@ L=1
 nf=1}
 C {sky130_fd_pr/nfet_01v8.sym} 4080 -40 0 0 {name=MNN[12:0]
 W=0.42
-L=1
+L=8
 nf=1}
 C {sky130_fd_pr/nfet_01v8.sym} 4280 -40 0 0 {name=MNW
-W=10.5
-L=1
+W=10.7
+L=8
 nf=1}
 C {sky130_fd_pr/pfet_01v8.sym} 4280 -460 0 0 {name=MPW
 W=0.42
@@ -122,6 +122,10 @@ W=0.42
 L=4
 nf=1}
 C {sky130_fd_pr/nfet_01v8.sym} 4680 -200 0 0 {name=MBG
+W=0.42
+L=1
+nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 4880 -200 0 0 {name=MBQ
 W=0.42
 L=1
 nf=1}
@@ -266,6 +270,10 @@ C {lab_pin.sym} 4700 -260 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 4620 -200 0 0 {name=l76 lab=hold}
 C {lab_pin.sym} 4740 -200 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 4700 -140 0 1 {name=l78 lab=vgf}
+C {lab_pin.sym} 4900 -260 0 1 {name=l86 lab=vdd}
+C {lab_pin.sym} 4820 -200 0 0 {name=l87 lab=hold}
+C {lab_pin.sym} 4940 -200 0 1 {name=l88 lab=vss}
+C {lab_pin.sym} 4900 -140 0 1 {name=l89 lab=gn}
 C {lab_pin.sym} 2900 -340 0 0 {name=l79 lab=vbp}
 C {lab_pin.sym} 2900 -100 0 0 {name=l80 lab=vbcn}
 C {lab_pin.sym} 2900 140 0 0 {name=l81 lab=vbn}
@@ -521,6 +529,10 @@ N 4700 -260 4700 -230 {lab=vdd}
 N 4620 -200 4660 -200 {lab=hold}
 N 4700 -200 4740 -200 {lab=vss}
 N 4700 -170 4700 -140 {lab=vgf}
+N 4900 -260 4900 -230 {lab=vdd}
+N 4820 -200 4860 -200 {lab=hold}
+N 4900 -200 4940 -200 {lab=vss}
+N 4900 -170 4900 -140 {lab=gn}
 T {MSW: weak pull-up,
 < 0.5 uA at ff_hot} 420 -500 0 0 0.2 0.2 {}
 T {MSI: sense: su low
@@ -585,10 +597,14 @@ current while hs falls slowly;
 MI2P, MI2N: square hold} 3640 -560 0 0 0.2 0.2 {}
 T {vgf: a replica of the core's ratio.
 MQ1 to MQ4: 9 to 14 nA into 13 copies
-of MF (MNN, W 0.42, L 1); MNW, one
+of MF (MNN, W 0.42, L 8); MNW, one
 MFR finger, carries their current times
 MFR/MF's corner-dependent ratio; MPW
 and MPV copy it into MFR, so I0 is about
-1/50 of MQ4's current: 185 to 290 pA} 4000 60 0 0 0.2 0.2 {}
+1/50 of MQ4's current; W 10.7 sets the
+floor, 180 pA at ss_hot} 4000 60 0 0 0.2 0.2 {}
 T {MBG: charges vgf from vdd
 while hold is high} 4620 -100 0 0 0.2 0.2 {}
+T {MBQ: charges gn, 1.1 pF of
+L 8 gates, while hold is high;
+Iq alone would take 35 us} 4820 -60 0 0 0.2 0.2 {}

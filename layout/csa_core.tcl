@@ -103,37 +103,39 @@ r nwell -2.5 -14.3 28.0 14.3
 ring -1.8 -13.6 27.3 13.6 nsd nsc               ;# n-tap ring: the pair's well on vdd
 
 # MF and MRST above the in wire; their p-tap ring is the cell's only substrate tap
-dev nfet_01v8 XMF 35.5 1.5 0 w 0.42 l 1 nf 1 guard 0
-dev nfet_01v8 XMRST 37.5 1.5 0 w 0.42 l 0.15 nf 1 guard 0
-r metal1 36.03 1.29 37.395 1.71                  ;# drains: out
-via 1 36.7 1.5
-foreach x {34.855 37.72} { via 1 $x 1.5; wire metal2 0.32 $x 1.5 $x 0 }   ;# sources: in
+set xf 39.5                                      ;# MF
+set xr 45.0                                      ;# MRST
+dev nfet_01v8 XMF $xf 1.5 0 w 0.42 l 8 nf 1 guard 0
+dev nfet_01v8 XMRST $xr 1.5 0 w 0.42 l 0.15 nf 1 guard 0
+r metal1 [expr {$xf + 4.03}] 1.29 [expr {$xr - 0.105}] 1.71   ;# drains: out
+via 1 [expr {$xr - 0.8}] 1.5
+foreach x [list [expr {$xf - 4.145}] [expr {$xr + 0.22}]] { via 1 $x 1.5; wire metal2 0.32 $x 1.5 $x 0 }   ;# sources: in
 # gates: MRST to prst, MF to vgf
-r metal1 37.355 1.87 37.645 2.9                  ;# MRST's upper gate pad to prst
-r metal1 37.355 0.83 37.645 1.13                 ;# MRST's unused lower pad: minimum area
-vias 37.5 2.75 1 2
-wire metal3 0.4 37.5 2.75 37.5 14.2
-r metal1 35.3 -2.5 35.7 1.13                     ;# MF's lower gate pad to vgf
-# MFR: 4 fingers of W 10.5, drains up to the gate bus, sources to vref
-foreach x {34 36 38 40} {
-    dev nfet_01v8 XMFR[incr n] $x -8 0 w 10.5 l 1 nf 1 guard 0
-    r metal1 [expr {$x + 0.53}] -2.8 [expr {$x + 0.76}] -2.36
-    via 1 [expr {$x - 0.645}] -8
+r metal1 [expr {$xr - 0.145}] 1.87 [expr {$xr + 0.145}] 2.9    ;# MRST's upper gate pad to prst
+r metal1 [expr {$xr - 0.145}] 0.83 [expr {$xr + 0.145}] 1.13   ;# MRST's unused lower pad: minimum area
+vias $xr 2.75 1 2
+wire metal3 0.4 $xr 2.75 $xr 14.2
+r metal1 39.3 -2.5 39.7 1.13                     ;# MF's lower gate pad to vgf
+# MFR: 4 fingers of W 10.5, L 8, drains up to the gate bus, sources to vref
+foreach x {37.5 46.5 55.5 64.5} {
+    dev nfet_01v8 XMFR[incr n] $x -8 0 w 10.5 l 8 nf 1 guard 0
+    r metal1 [expr {$x + 4.03}] -2.8 [expr {$x + 4.26}] -2.36
+    via 1 [expr {$x - 4.145}] -8
 }
-r metal1 33.52 -2.59 40.76 -2.36                 ;# MFR's gate bus: vgf
-wire metal2 1.0 29 -8 39.4 -8                    ;# vref
+r metal1 33.52 -2.59 68.76 -2.36                 ;# MFR's gate bus: vgf
+wire metal2 1.0 29 -8 60.4 -8                    ;# vref
 via 2 29 -8
-ring 32.2 -15.3 41.8 3.7 psd psc                ;# p-tap ring on vss
+ring 32.2 -15.3 69.8 3.7 psd psc                ;# p-tap ring on vss
 
 # in to the array on metal4
-wire metal2 0.5 24.75 0 43.5 0
-vias 43.5 0 2 3
+wire metal2 0.5 24.75 0 71.5 0
+vias 71.5 0 2 3
 
 # MIM array: core CF CI over CI CF in a ring of 12 dummies; rows 0 and 1 are mirrored so that
 # every core unit's bottom-plate contact faces its own route, never the in wire
 set px 9.21
 set py 7.05
-set x0 48.5
+set x0 76.5
 proc Xc {c} { expr {$::x0 + $c * $::px} }     ;# column centre
 proc Yc {r} { expr {($r - 1.5) * $::py} }     ;# row centre, row 0 at the bottom
 for {set r 0} {$r < 4} {incr r} {
@@ -155,18 +157,18 @@ for {set r 0} {$r < 4} {incr r} {
 foreach r {0 3} { wire metal4 1.0 [Xc 0] [Yc $r] [Xc 3] [Yc $r] }
 foreach {c r} {0 0  0 2  3 0  3 1  3 2} { wire metal4 1.0 [Xc $c] [Yc $r] [Xc $c] [Yc [expr {$r + 1}]] }
 # dummies to the p-tap ring
-wire metal4 0.6 [expr {[Xc 0] - 3.6}] [Yc 1] 41.8 [Yc 1]
-vias 41.8 [Yc 1] 1 3
+wire metal4 0.6 [expr {[Xc 0] - 3.6}] [Yc 1] 69.8 [Yc 1]
+vias 69.8 [Yc 1] 1 3
 # in: the core's top plates
 wire metal4 1.0 [Xc 1] [Yc 1] [Xc 1] [Yc 2]
 wire metal4 1.0 [Xc 2] [Yc 1] [Xc 2] [Yc 2]
-wire metal4 0.6 43.5 0 [Xc 2] 0
+wire metal4 0.6 71.5 0 [Xc 2] 0
 # out: Cf (row 2 column 1, row 1 column 2) to the top edge and the MF/MRST drains
 set xm [expr {[Xc 1] + $px / 2}]
 set yt [expr {([Yc 2] + [Yc 3]) / 2}]
 set yb [expr {([Yc 0] + [Yc 1]) / 2}]
 wire metal2 0.4 [expr {[Xc 1] + 2.74}] [Yc 2] $xm [Yc 2] $xm [Yc 1] [expr {[Xc 2] - 2.74}] [Yc 1]
-wire metal2 0.4 $xm [Yc 2] $xm $yt 36.7 $yt 36.7 1.5
+wire metal2 0.4 $xm [Yc 2] $xm $yt [expr {$xr - 0.8}] $yt [expr {$xr - 0.8}] 1.5
 wire metal2 0.4 $xm $yt $xm 13.7
 # vcal_sw: Cinj (row 1 column 1, row 2 column 2) to the bottom edge
 wire metal2 0.4 [expr {[Xc 1] - 2.74}] [Yc 1] [expr {[Xc 1] - 3.875}] [Yc 1] [expr {[Xc 1] - 3.875}] $yb \
@@ -178,8 +180,8 @@ pin in      metal2 31.0 0 1
 pin out     metal2 $xm 13.5 2
 pin vref    metal3 29 5 3
 pin vcal_sw metal2 $xm -13.5 4
-pin vgf     metal1 40.2 -2.475 5
-pin prst    metal3 37.5 14.0 6
+pin vgf     metal1 68.0 -2.475 5
+pin prst    metal3 $xr 14.0 6
 pin tail    metal3 -3.5 0 7
 pin fold_p  metal3 -5.0 3 8
 pin fold_n  metal3 -6.5 -3 9

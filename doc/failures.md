@@ -40,6 +40,32 @@ seen on the schematic in ngspice with the kit's models, at the corner named.
   deck prints no settle_us unless the unit current exceeds 1 uA, so the row fails.
 - **vgf took about 70 us to settle at power-up.** Cause: the reset device's replica had a 1.1 pF
   gate (L = 4 um) charged from about 10 nA. Fix: MF and its replica at L = 1 um (0.36 pF).
+- **The same at L 8: vgf 62 mV under its final value at 19.9 us at tt** (bias_startup), back
+  only at 30 us. Cause: gn, 1.1 pF of L 8 gates (MNN and MNW), charges from Iq alone, about
+  12 nA; MNW's current, and vgf with it, lag behind. Fix: MBQ charges gn from vdd while hold is
+  high, as MBG does vgf; vgf then settles from above (I0 high, never short of the leakage):
+  1.4 to 27 mV over its value at 19.9 us, within 1 mV by 30 us at ss_hot.
+
+- **The bias lines carried 60 e- to the output again in the low-noise channel** (noise, ss_hot,
+  its own part). Cause: the buffer's sink takes vbn unshaped, and the 1/f noise that reaches the
+  output counts from 100 Hz, so the 160 kHz filters let it through (with a clean vbn for the
+  buffer alone the bias part fell to 11 e-). Fix: each line leaves through a pair of 0.42/19 um
+  subthreshold pseudo-resistors (0.15 to 1 Gohm), vbn with 5 pF, a corner of 30 to 80 Hz; a
+  power-up bypass shorts them until an internal hold node falls at 10 to 18 us.
+- **I0 spread 2.2 times over the corners** (117 pA at ss_cold, 241 pA at ff_hot, from a DC sweep
+  of the noise deck's leakage), under the 175 pA floor at both slow corners. Cause: the core's
+  MF/MFR ratio itself moves from 53 to 120 over the corners (the narrow MF against MFR's wide
+  fingers), on top of the unit current's spread. Fix: vgf comes from a replica of that ratio,
+  13 separate copies of MF against one MFR finger, so the ratio cancels: I0 181 to 296 pA.
+- **Those 13 copies drawn as one device with nf = 13 gave I0 of 145 to 379 pA.** Cause: a
+  multi-finger device is not 13 narrow devices in the kit's model. Fix: 13 instances (a bussed
+  instance, MNN[12:0]).
+- **Every bias line read 20 us of settling at every corner** (bias_startup). Cause: the prst
+  step at 20 us couples into the lines. Fix: the bench takes each line's distance from its value
+  just before prst falls.
+- **A channel transient stalled on a scratch netlist of the new bias.** Cause: the
+  pseudo-resistor pairs' middle nodes had no capacitance without junction areas. The netlisted
+  schematic carries them, and runs normally.
 
 ## Charge amplifier
 
@@ -71,6 +97,36 @@ seen on the schematic in ngspice with the kit's models, at the corner named.
 - **Gain per electron near 0 at ff_hot in the noise bench.** Cause: prst was released while vgf
   was still settling. Fix: prst held to 40 us and the charge injected at 110 us.
 
+- **The CSA loop oscillated near 24 MHz while prst was high** in the first cut of the 80 uA pair
+  (hiz at 1.07 V after release). Cause: the reset switch's 2.75 kohm closes the loop at a
+  feedback factor of 1, and the fourfold gm put the crossover at 38 MHz, past the fold-node pole
+  of L 2 sinks (1.1 pF of drain capacitance). Fix: L 1 sinks and L 0.7 cascodes, and 3.2 kohm
+  in series with the compensation: 29 to 41 deg of margin in that state (csa_loop prints it).
+- **The folding sinks' 1/f noise at 80 uA** (54 e- with L 1, W 10 fingers). Fix: W 15 fingers
+  over a 1.0 kohm res_high_po each side (95 mV), which divides the sink's own noise by about 10.
+- **Charge loss 1.15 to 1.2% at ff_hot** (gain_open). Cause: the cascodes at L 0.5. Fix: L 0.7
+  (0.88%).
+- **A plain PMOS follower could not stay under 2% of the new Rd** (1.5 mS at 100 uA and W 720).
+  Fix: a super source follower. Its first form had a gain of 0.93 at ff_hot, because its sense
+  device drained at the shunt's gate and kept only 0.04 to 0.2 V; the folded form with the
+  cascode MK mends it. Its node-x sink, three bare vbn units, added 20 e- of 1/f; four
+  degenerated sink fingers bring it to 5 e-.
+- **The reset's capacity was read from a transient** (the model's i_sat, 165 to 285 pA), which
+  over-states what Mf carries in DC (117 to 241 pA at 0.1 V of Vds, a DC sweep of the noise
+  deck's leakage). Cause: the fit to the decay of a 25 fC step is not the DC limit; what makes
+  it read higher was not traced. Fix: the reset bench starts from the DC operating point and
+  takes I0 from a DC sweep.
+- **The reset bench's first DC sweep hung at tt** (to 800 pA in 1 pA steps). Cause: past Mf's
+  limit hiz rails and each point is slow to converge. Fix: 100 to 400 pA in 5 pA steps.
+- **The output sat 5.03 mV under its baseline 10 us after an uncancelled 50 fC pulse at ff_hot**
+  (baseline_recovery in CI, core extracted; 5.50 mV at ff_hot and 5.10 mV at tt on the
+  schematic) once I0 rose to 180 to 296 pA. Cause: after a large pulse Mf discharges Cf at its
+  saturation current less the leakage, so the CSA output ramps down (1.9 mV/us at tt) and the
+  CR-RC² turns the ramp into a steady undershoot of about 2.6 us times its slope. At L 1 Mf
+  carries 16% more at 0.5 V of Vds than at the 0.1 V where I0 is taken. Fix: MF, its 13 copies,
+  MNW and MFR at L 8 (5% more at 0.5 V), MNW at W 10.7 to keep the floor: 4.85 mV at ff_hot and
+  4.39 mV at tt on the schematic, 4.36 and 4.13 mV with the core extracted.
+
 ## Shaper, trim ladder and buffer
 
 - **Shaper loop gain only 34 dB at 1 kHz.** Cause: the lvt pair at L = 0.5 um (17 uS of output
@@ -88,6 +144,27 @@ seen on the schematic in ngspice with the kit's models, at the corner named.
 - **Gain and tail differ from the plan.** Cause: R1-C1 loads the CR node, so the passive network
   peaks at 0.222 of its step, not 2/e^2 = 0.271, and one pole is slow. Fix: K0 = 4.92 from the
   step bench, Cd/C1 = 1.5; the longer tail is stated in the datasheet.
+
+- **Bias noise reached the output once the shaper_amp's mirror was degenerated** (bias part 64
+  to 79 e-; vbn to the amplifier's output 5.6 mV/V before, 0.14 V/V after, at 100 Hz). Cause:
+  M6, left undegenerated, no longer followed the mirror when the bias current moved. Fix: M6 is
+  two M3 over half of RS3.
+- **A long bias device does not mirror the L 1 unit.** MB1 at W 16, L 4 drew 16.3 uA, not 10 uA,
+  so the tail ran at 100 uA. Cause: the threshold moves with L. Fix: MB1 stays two L 1 units,
+  and the buffer's sink gains area as series strips of L 1 units.
+- **Gain fell 2% and the peaking time grew 2% after the passives were scaled** (shaper_step, tt:
+  250.1 mV, 1.038 us). Cause: Rd and the 50 kohm ladder return their signal currents through
+  the bench's 1 kohm on vbl, and the buffer's 7.7 pF adds about 20 ns. Fix: K0 from 4.92 to
+  5.02, and Cu from 38.2 to 37.5 um.
+- **INL 0.199% FS at ff_hot.** Cause: the shaper_amp pair kept only 0.19 V of Vsd at ff_hot, so
+  its output conductance moved over the pulse, and the 50 kohm ladder had lowered the loop gain.
+  Fix: a W/L 80 mirror over 3.5 kohm, 0.27 V of Vsd, 0.128% FS.
+- **The pair's bodies at vdd, tried for that INL,** gave -0.145% compression at ss_cold, -2.4%
+  of gain and +1.2% of peaking time. Cause: about 0.6 pF of voltage-dependent gate-bulk
+  capacitance on b and inn. Fix: the bodies back on the tail.
+- **The buffer's own noise stayed near 47 e- whatever its sink.** Cause: a follower's channel
+  noise into its load integrates to about kT gamma / C, and the load was 1.4 pF. Fix: 7.7 pF of
+  MIM at the output (22 e-), with a sink of 12 times the gate area.
 
 ## The drawn core (layout/csa_core.tcl)
 

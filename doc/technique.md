@@ -1,9 +1,9 @@
-`make technique` (tools/technique.sh) wrote this file on 2026-12-23: bench noise at ss_hot and tt, schematic core with the input pair resized.
+`make technique` (tools/technique.sh) wrote this file on 2026-12-24: bench noise at ss_hot and tt, schematic core with the input pair resized.
 
 # The input pair sized for its statistical flicker noise: a sweep of its gate area
 
-Each side of the input pair (XM1 and XM2 of csa_core, pfet_01v8, L 0.5 um, 12 fingers) takes
-the gate area of the first column, W = area / 0.5 um; its current stays 20 uA a side (the tail
+Each side of the input pair (XM1 and XM2 of csa_core, pfet_01v8, L 0.5 um, 16 fingers) takes
+the gate area of the first column, W = area / 0.5 um; its current stays 80 uA a side (the tail
 of csa_amp) and every other device stays as drawn. Each row is the noise bench run with the kit's
 models at the corner, and tools/lfnoise.tcl on the run with nt = 1 trap per um² per decade and
 kappa = 2. Both are assumptions, from G. I. Wirth et al., "Modeling of statistical
@@ -17,51 +17,52 @@ flicker at its three-sigma bound.
 
 | area_um2 | traps a device | flicker mean e- | flicker bound e- | ENC mean | ENC bound |
 |---|---|---|---|---|---|
-| 5.3 | 9.0 | 111.0 | 156.9 | 332.2 | 350.3 |
-| 7.5 | 12.8 | 90.5 | 122.8 | 305.8 | 316.8 |
-| 10.6 | 18.6 | 75.1 | 97.9 | 286.4 | 293.2 |
-| 15 | 26.2 | 63.5 | 80.0 | 273.0 | 277.3 |
-| 21.2 | 37.1 | 55.0 | 67.2 | 264.2 | 267.0 |
-| 30 | 52.5 | 48.5 | 57.7 | 258.6 | 260.5 |
-| 42.4 | 74.2 | 43.0 | 49.9 | 256.0 | 257.3 |
-| 60 | 105.0 | 38.5 | 43.8 | 256.2 | 257.1 |
-| 84.9 | 148.6 | 34.9 | 38.9 | 259.4 | 260.0 |
-| 120 | 210.0 | 31.8 | 35.0 | 266.2 | 266.6 |
+| 7.07 | 12.0 | 112.2 | 153.3 | 194.2 | 220.5 |
+| 10 | 17.0 | 90.1 | 118.5 | 171.2 | 187.7 |
+| 14.1 | 24.0 | 72.7 | 92.4 | 154.5 | 164.6 |
+| 20 | 34.0 | 59.1 | 72.7 | 142.5 | 148.7 |
+| 28.3 | 48.1 | 49.2 | 58.9 | 134.5 | 138.3 |
+| 40 | 68.0 | 42.1 | 49.2 | 129.2 | 131.7 |
+| 56.6 | 96.2 | 36.5 | 41.8 | 125.8 | 127.4 |
+| 80 | 136.0 | 32.5 | 36.5 | 124.0 | 125.1 |
+| 113 | 192.1 | 29.6 | 32.7 | 123.5 | 124.3 |
+| 160 | 272.0 | 27.6 | 30.1 | 124.3 | 124.9 |
 
 ## tt: 1.8 V, 27 C
 
 | area_um2 | traps a device | flicker mean e- | flicker bound e- | ENC mean | ENC bound |
 |---|---|---|---|---|---|
-| 5.3 | 9.0 | 100.2 | 141.6 | 301.2 | 317.4 |
-| 7.5 | 12.8 | 81.7 | 110.8 | 275.3 | 285.3 |
-| 10.6 | 18.0 | 67.6 | 88.4 | 256.2 | 262.4 |
-| 15 | 25.5 | 56.9 | 71.9 | 242.6 | 246.6 |
-| 21.2 | 36.0 | 49.2 | 60.3 | 233.8 | 236.4 |
-| 30 | 51.0 | 43.6 | 51.9 | 228.8 | 230.6 |
-| 42.4 | 72.1 | 38.9 | 45.3 | 226.7 | 227.9 |
-| 60 | 102.0 | 35.2 | 40.1 | 227.9 | 228.7 |
-| 84.9 | 144.3 | 32.2 | 36.1 | 232.8 | 233.3 |
-| 120 | 204.0 | 29.9 | 33.0 | 242.5 | 242.9 |
+| 7.07 | 11.7 | 104.7 | 143.4 | 182.3 | 207.0 |
+| 10 | 16.5 | 84.2 | 111.0 | 160.9 | 176.4 |
+| 14.1 | 23.3 | 67.8 | 86.4 | 144.9 | 154.5 |
+| 20 | 33.0 | 55.0 | 67.8 | 133.3 | 139.1 |
+| 28.3 | 46.7 | 45.5 | 54.6 | 125.3 | 128.9 |
+| 40 | 66.0 | 38.7 | 45.4 | 120.1 | 122.4 |
+| 56.6 | 93.4 | 33.6 | 38.5 | 116.7 | 118.2 |
+| 80 | 132.0 | 29.9 | 33.6 | 115.1 | 116.1 |
+| 113 | 186.4 | 27.3 | 30.3 | 114.7 | 115.5 |
+| 160 | 264.0 | 25.7 | 28.0 | 115.9 | 116.4 |
 
 ## Three areas
 
-The architecture gives the pair's flicker term 60 e- at its three-sigma bound at 85 C, so
-ss_hot decides; tt is shown beside it. Between sweep points an area is interpolated on a log
-scale, linearly in log area against log e- (the flicker term falls about as the area's
+The pair's flicker term has a share of 40 e- at its three-sigma bound at 85 C, so ss_hot
+decides and any other corner is shown beside it. Between sweep points an area is interpolated on
+a log scale, linearly in log area against log e- (the flicker term falls about as the area's
 inverse square root).
 
 | area a device, um² | ss_hot | tt |
 |---|---|---|
-| chosen (the design) | 60 | 60 |
-| smallest with the flicker bound within 60 e- | 27.4 | 21.4 |
-| smallest that sizing by the mean alone allows (mean within 60 e-) | 17.2 | 13.5 |
+| chosen (the design) | 80 | 80 |
+| smallest with the flicker bound within 40 e- | 63.3 | 52.2 |
+| smallest that sizing by the mean alone allows (mean within 40 e-) | 45.3 | 37.3 |
 
-At the chosen 60 um² each side holds 105 traps at ss_hot, and the flicker term is 38.5 e- at its
-mean and 43.8 e- at its bound, against the 60 e- share; the channel's ENC is 256.2 e- at the mean
-and 257.1 e- at the bound. The ENC at the bound stays within its 300 e- row down to
-9.6 um² at ss_hot.
-Of the swept areas the ENC at the bound is lowest at 60 um² at ss_hot (257.1 e-) and at 42.4 um²
-at tt (227.9 e-): below, the pair's flicker and its falling gm add noise; above, its gate capacitance.
+At the chosen 80 um² each side holds 136 traps at ss_hot, and the flicker term is 32.5 e- at its
+mean and 36.5 e- at its bound, against the 40 e- share; the channel's ENC is 124.0 e- at the mean
+and 125.1 e- at the bound.
+The ENC at the bound stays within the low-noise target of 150 e- down to 19.4 um² at ss_hot.
+Of the swept areas the ENC at the bound is lowest at 113 um² at ss_hot (124.3 e-).
+Of the swept areas the ENC at the bound is lowest at 113 um² at tt (115.5 e-).
+Below that area the pair's flicker and its falling gm add noise; above it, its gate capacitance.
 
-`plots/technique.png`: the flicker term at its mean and bound against the area at both corners,
+`plots/technique.png`: the flicker term at its mean and bound against the area at each corner,
 with the share and the chosen area.
