@@ -150,3 +150,67 @@ Icarus bench around a behavioural channel, which covers the same cases.
        transistors' code at tt and ff_hot (one code higher at ss_cold and ss_hot, a close call
        in the last trial).
      - channel prints the baseline at each AZ (``baseline_az0_mv`` to ``baseline_az4_mv``).
+
+Review of the third landing
+---------------------------
+
+The landed channel (core drawn and extracted, the model, the logic's bench, the datasheet) was
+then read the same way: netlists, the layout script, the channel's waveforms at ss_cold and tt,
+the pending list, the noise bench's device list, and runs of the project's own decks at
+conditions that CI did not use; the plan's next steps were read by hand calculation. The rows
+below are those that bear on the low-noise channel; N1 to N3, M2 and M3 concern the second
+peaking time, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R7
+     - After the search at tt, a train of 25 fC detector pulses 20 us apart (1.25 nA mean)
+       saturates the CSA after four pulses: Mf passes at most its replica current I0 (135 pA at
+       ss_cold then), so with 100 pA of leakage the channel carried only 35 pA of mean signal.
+       Every test charge is cancelled, so no test saw it.
+     - serious
+     - I0 from a replica of the core's own ratio (13 copies of MF against one MFR finger in the
+       bias), so the narrow device's corner-dependent ratio cancels: I0 181.5 to 292.0 pA, at
+       least 81.5 pA of mean signal on top of 100 pA of leakage. MF and its replicas at L 8, so
+       that the ramp after a large pulse stays near I0 and the undershoot within 5 mV. The
+       datasheet states the mean signal current at each corner.
+     - reset (own rows ``reset_capacity``: 50 pA of extra DC input moves the 25 fC peak by
+       0.036 to 0.085%, at most 2%; ``reset_current``: I0 175 to 330 pA), at every corner;
+       baseline (``baseline_recovery``) for the top of I0's window.
+   * - R8
+     - The search's last trial at ss_cold sat within about 1 mV of the trip, so the code moved
+       with the bench clock (16 to 18); the gain stayed within 2% at each.
+     - note
+     - None: a binary search always leaves some corner near a boundary.
+     - gain_residual (30 mismatch samples, 0.015 to 0.605%); channel prints each trial's
+       decision (``trial0_bit4`` to ``trial4_bit0``).
+   * - R9
+     - The noise was not where the plan put it: the folding sinks were 157 e- at ss_hot, 130 e-
+       of it their NMOS 1/f, more than the pair; the bias added 60 e- of 1/f through its lines.
+     - moderate
+     - A budget part by part from the measured split. Sinks of 20 W 15 fingers over 1.0 kohm
+       each side; bias lines through pseudo-resistor filters below the shaping band, bypassed
+       at power-up. With the core extracted at ss_hot: sinks 47.4 e-, bias 8.6 e-, ENC 128.6 e-.
+     - noise prints each part (``enc_part_*_e``, and its 1/f) and the five largest devices, at
+       every corner; tests/lfnoise.test checks the grouping.
+   * - N4
+     - An on-chip vref filter (1.6 Mohm, 10 pF) would add 89 to 99 e- of parallel-like noise,
+       more than the 41 e- of the bench's 1 kohm it would replace.
+     - serious
+     - No filter on vref; the noise bench bypasses the reference pin (100 nF) as a board does.
+     - noise prints the bench's own part (``enc_part_bench_e``, 6.7 to 7.7 e-).
+   * - M1
+     - Four times Cd and C1 would take the shaper's 174 e- only to 87 e-, and a 50 kohm ladder
+       adds about 23 e- that no capacitor scales: 149 e- in all, at the limit.
+     - moderate
+     - Cd and C1 about six times the first cut's (Cu a cap_mim_m3_2 stacked over a
+       cap_mim_m3_1, 5.67 pF, sized by the bench mim_unit), Ru a sixth; the ladder at 50 kohm.
+       At ss_hot the shaper's R units are 55.8 e- and the ladder 32.2 e-.
+     - noise prints the R units' and the ladder's parts at every corner.
