@@ -123,8 +123,8 @@ T {CF2: Cf's second unit} 960 -630 0 0 0.2 0.2 {}
 T {MRST: minimum: clears Cf at power-up;
 off at Vgs = -0.35 V, so no leakage} 1180 -630 0 0 0.2 0.2 {}
 T {MFR: W 42, 100 x MF: L and source as
-MF's, so I0 tracks; four W 10.5 fingers,
-as MNW in the bias} 20 -630 0 0 0.2 0.2 {}
+MF's, so I0 tracks; four W 10.5 fingers;
+the bias's MNW is one, at W 10.7} 20 -630 0 0 0.2 0.2 {}
 T {CI1, CI2: Cinj, Cf's units:
 40 fC = 100 fF x 400 mV} 40 -70 0 0 0.2 0.2 {}
 T {M1: 80 uA: gm >= 1.0 mS at ss_hot; 16

@@ -95,7 +95,7 @@ the 48 of WAIT: done 128 us after the reset's release, 143 us after the supply s
 | supply | 1.7 to 1.9 V, one supply; ramped from 0 in 10 us in every bench |
 | temperature | -20 to 85 C |
 | detector | 1 pF (0.5 to 2 pF for stability), leakage up to 100 pA out of `in` |
-| bench levels | vref 0.35 V, vbl 0.70 V, vcal_hi 0.6 V, each through 1 kohm; Rd (26 kohm) and the ladder (50 kohm) return their signal currents through vbl: at ff_hot the untrimmed gain at code 16 rises from 9.68 to 10.30 mV/fC (+6.4%) when vbl's source falls from 1 kohm to 1 ohm (the gain_open deck with its rbl changed). The search trims that out, but columns that share one vbl pin couple through its impedance, so vbl wants a low-impedance driver |
+| bench levels | vref 0.35 V, vbl 0.70 V, vcal_hi 0.6 V, each through 1 kohm; Rd (26 kohm) and the ladder (50 kohm) return their signal currents through vbl: at ff_hot the untrimmed gain at code 16 rises from 9.81 to 10.46 mV/fC (+6.6%) when vbl's source falls from 1 kohm to 1 ohm (the gain_open deck without mismatch, its rbl changed, core extracted, commit c23da35). The search trims that out, but columns that share one vbl pin couple through its impedance, so vbl wants a low-impedance driver |
 | clock | 1 MHz bench clock, 5 ns edges through 50 ohm; rst_n released at 15 us |
 | output load | the comparator's input (about 0.42 pF) and 1 pF of pad |
 
