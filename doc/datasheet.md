@@ -291,7 +291,8 @@ the budget; e- rms, core extracted, with the pair's flicker at its three-sigma b
 
 The largest single device at every corner is MF, 60 to 66 e-, nearly all of it white (its
 channel noise, about the shot noise of the current it carries); then the folding sinks MS2 and
-MS1, 23 to 27 e- each, about 80% of it 1/f, and at ss_hot the R1 units, 25 e- each. The pair
+MS1, 23 to 27 e- each, of which their 1/f alone is 19 to 21 e-, and at ss_hot the R1 units,
+25 e- each. The pair
 and Mf miss their 75 e- budget by 7 to 10 e- (MF alone takes most of it), and the other parts
 sit within theirs, so the ENC is within the 150 e- limit and the 66 dB of dynamic range at
 every corner; the aim of 120 e- is met at tt and ss_cold. The shaper's parts are referred to the
