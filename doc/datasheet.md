@@ -450,8 +450,8 @@ leaves DRC clean and fails LVS.
   252.7 mV with the core's schematic, the stand-in that CI runs.
 - Budgets of the low-noise plan that the design misses, though every row it gates is met: the
   pair and Mf are 82 to 85 e- against 75 e- (Mf's own channel noise, 60 to 66 e-, is most of
-  it); the ENC is 128.6 e- at ss_hot against the 120 e- aim. Power is 0.81 mW at tt against
-  the plan's 1.0 mW.
+  it); the ENC is 128.6 e- at ss_hot against the 120 e- aim. Idle power, 0.81 mW at tt, is
+  within the plan's 1.0 mW.
 - The baseline after an uncancelled 50 fC pulse is 4.36 mV at ff_hot against 5 mV: I0's window
   (about 175 to 300 pA, the reset's capacity above) leaves little room, and a higher I0 for more
   mean signal current moves the undershoot with it.
