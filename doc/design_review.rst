@@ -260,3 +260,9 @@ peaking time, which is not built yet.
      - One deck a corner at code 16 from the operating point, two transients, reltol 2e-6 in that
        deck only; the tail judged at 1% of the peak.
      - .ci/run prints its wall and CPU time.
+   * - R13
+     - A 100 us supply ramp ends the bias's timed hold before the supply is up; the search trims
+       code 31.
+     - moderate
+     - None; the supply must be up within 10 us.
+     - a hand run of the channel deck, tt (datasheet).

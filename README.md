@@ -46,11 +46,11 @@ passives high).
 | gain: charge gain after trim | 9.8 to 10.2 mV/fC | 10.148 mV/fC | ff_hot | 10.025 to 10.148 | met, extracted |
 | gain_spread: gain before trim, code 16, 30 mismatch samples a corner | 8.7 to 11.3 mV/fC | 9.1090 mV/fC | ff_hot sample 15 | 9.1090 to 9.7277 | met, extracted |
 | gain_residual: error after the search, 30 mismatch samples at tt | at most 2 % | 1.0452 % | tt sample 16 | 0.012 to 1.0452 | met, model |
-| inl: 0.5 to 50 fC, of 500 mV | at most 1 % FS | 0.7651 % FS | ss_cold | 0.42727 to 0.7651 | met, extracted |
+| inl: least-squares line through nine charges from 0.5 to 50 fC, code 16, of 500 mV | at most 1 % FS | 0.7651 % FS | ss_cold | 0.42727 to 0.7651 | met, extracted |
 | enc: 1 pF, 100 pA, flicker at its three-sigma bound (estimate from .noise) | at most 300 e- rms | 132.01 e- rms | ss_hot | 118.02 to 132.01 | met, extracted |
 | dynamic_range (stretch): 50 fC over the ENC | at least 66 dB | 67.473 dB | ss_hot | 67.473 to 68.446 | met (stretch), extracted |
 | phase_margin: CSA loop, detector 0.5 to 2 pF | at least 60 deg | 80.127 deg | ss_cold cdet=0.5p | 80.127 to 92.723 | met, extracted |
-| power_up: supply ramp to search done | at most 200 us | 142.51 us | tt |  | met, extracted |
+| power_up: supply ramp to search done, a 10 us ramp (a 100 us ramp trims a wrong code) | at most 200 us | 142.51 us | tt |  | met, extracted |
 | power: idle supply power, tt | at most 1.6 mW | 0.97063 mW | tt |  | met, extracted |
 | shaper_stability: shaper loop, codes 0 and 31 | at least 60 deg | 76.774 deg | tt | 76.774 to 81.758 | met, schematic (no core in this bench) |
 | bias_startup: bias settling from the supply ramp | 0.001 to 20 us | 8.6726 us | ff_hot | 8.6726 to 9.6723 | met, schematic (no core in this bench) |

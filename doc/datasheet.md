@@ -46,7 +46,7 @@ The channel (spice/channel.spice, subcircuit `channel`), in port order:
 | port | direction | level | function |
 |---|---|---|---|
 | in | input | held at vref by the CSA | detector; negative charge (electron collection), leakage up to 100 pA flowing out |
-| out | output | baseline 0.21 to 0.32 V, rises 10 mV/fC | shaped pulse, CR-RC² with a 1 us peaking time; drives the comparator and 1 pF of pad |
+| out | output | baseline 0.19 to 0.40 V over the corners (vref plus the model bench's v_off), rises 10 mV/fC | shaped pulse, CR-RC² with a 1 us peaking time; drives the comparator and 1 pF of pad |
 | vref | input | 0.35 V | the CSA's input level and, through the replica follower, the shaper's; through 1 kohm, bypassed by 100 nF at the pin as a reference pin |
 | vcal_hi, vcal_lo | input | 0.6 V, and 0.6 V less the step | calibration levels; the step is 400 mV during the search, the charge the step times Cinj (100 fF) |
 | inj | logic in | 0 / vdd | high: vcal_sw falls to vcal_lo (the test charge), low: returns over about 1 us |
@@ -95,7 +95,7 @@ the 48 of WAIT: done 128 us after the reset's release, 143 us after the supply s
 
 | condition | value |
 |---|---|
-| supply | 1.7 to 1.9 V, one supply; ramped from 0 in 10 us in the transient benches but gain_open, rate and shaper_step, which start from the DC operating point |
+| supply | 1.7 to 1.9 V, one supply, which must rise from 0 to its level within 10 us. Every figure here is for a 10 us ramp, except those of gain_open, rate and shaper_step, which start from the DC operating point. A 100 us ramp fails, because the bias's `hold` ends on its own timer (Blocks, bias) and not when the supply is up. At tt it ends 66 us into such a ramp, with vdd at 1.19 V, and vbn then rises through its filter, 108 to 131 mV under the 724 mV that it holds after a 10 us ramp while the search runs. The search trims code 31, and 25 fC then peaks at 116.3 mV (the channel deck at tt run by hand with the supply ramped over 100 us and every later time 90 us later, core extracted, commit 59d915c) |
 | temperature | -20 to 85 C |
 | detector | 1 pF (0.5 to 2 pF for stability), leakage up to 100 pA out of `in` |
 | bench levels | vref 0.35 V through 1 kohm with 100 nF at the pin (a reference pin), vcal_hi 0.6 V through 1 kohm; Rd and the ladder return their signal currents to lvl, inside each column, so columns share no signal path through a pin |
@@ -111,11 +111,11 @@ resistors and capacitors high); ff_hot (ff, 1.9 V, 85 C, low); ss_hot (ss, 1.7 V
 |---|---|---|---|---|---|---|---|
 | function: peak at 25 fC after the search | 245 to 255 mV | 249.6 | 250.1 | 249.5 | 250.2 | channel | extracted |
 | gain after the search (slope of 5, 25, 45 fC) | 9.8 to 10.2 mV/fC | 10.025 | 10.113 | 10.148 | 10.072 | channel | extracted |
-| power_up: supply ramp to done | at most 200 us | 142.5 | 142.5 | 142.5 | 142.5 | channel | extracted |
+| power_up: supply ramp to done, a 10 us ramp (a 100 us ramp fails, Conditions) | at most 200 us | 142.5 | 142.5 | 142.5 | 142.5 | channel | extracted |
 | gain_spread: before trim, code 16, 30 mismatch samples | 8.7 to 11.3 mV/fC | 9.56 to 9.62 | 9.66 to 9.73 | 9.11 to 9.28 | 9.57 to 9.65 | gain_open | extracted |
 | gain_residual: after the search, 30 mismatch samples | at most 2% | 0.012 to 1.045 | - | - | - | model | model |
 | model_agreement: model against transistors, 25 fC | at most 2% | 0.125 | 0.136 | 0.575 | 0.081 | model | model and extracted |
-| inl: 0.5 to 50 fC, code 16 | at most 1% FS | 0.483 | 0.765 | 0.579 | 0.427 | linearity | extracted |
+| inl: least-squares line through 0.5, 1, 2, 5, 10, 20, 30, 40 and 50 fC, code 16 | at most 1% FS | 0.483 | 0.765 | 0.579 | 0.427 | linearity | extracted |
 | enc: flicker at its three-sigma bound | at most 300 e- | 118.1 | 118.0 | 120.3 | 132.0 | noise | extracted |
 | dynamic_range (stretch): 50 fC over the ENC | at least 66 dB | 68.44 | 68.45 | 68.28 | 67.47 | noise | extracted |
 | phase_margin: CSA loop, Cdet 0.5 to 2 pF | at least 60 deg | 82.4 to 89.4 | 80.1 to 89.0 | 87.2 to 92.7 | 82.8 to 90.5 | csa_loop | extracted |
