@@ -231,7 +231,7 @@ peaking time, which is not built yet.
        175 pA floor.
      - moderate
      - MF, MFR, the bias's copies and Mpz in one unit, W 1.05, L 20 (21 um²); the bias's stacks
-       and beta multiplier in units. Sigma {SIG} over 30 samples.
+       and beta multiplier in units. Sigma 3.1 to 4.2% over 30 samples a corner.
      - own row reset_current over 30 mismatch samples at every corner (bench reset_dc).
    * - R12
      - The 1 us mode carries only about 80 to 190 pA of mean signal.
