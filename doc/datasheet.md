@@ -95,7 +95,7 @@ the 48 of WAIT: done 128 us after the reset's release, 143 us after the supply s
 
 | condition | value |
 |---|---|
-| supply | 1.7 to 1.9 V, one supply, which must rise from 0 to its level within 10 us. Every figure here is for a 10 us ramp, except those of gain_open, rate and shaper_step, which start from the DC operating point. A 100 us ramp fails, because the bias's `hold` ends on its own timer (Blocks, bias) and not when the supply is up. At tt it ends 66 us into such a ramp, with vdd at 1.19 V, and vbn then rises through its filter, 108 to 131 mV under the 724 mV that it holds after a 10 us ramp while the search runs. The search trims code 31, and 25 fC then peaks at 116.3 mV (the channel deck at tt run by hand with the supply ramped over 100 us and every later time 90 us later, core extracted, commit 59d915c) |
+| supply | 1.7 to 1.9 V, one supply, which must rise from 0 to its level within 10 us. Every figure here is for a 10 us ramp, except those of gain_open, rate and shaper_step, which start from the DC operating point. A 100 us ramp fails, because the bias's `hold` ends on its own timer (Blocks, bias) and not when the supply is up. At tt it ends 66 us into such a ramp, with vdd at 1.19 V, and while the search runs vbn is still rising through its filter, 108 to 131 mV under its level after a 10 us ramp (724 mV). The search trims code 31, and 25 fC then peaks at 116.3 mV (the channel deck at tt run by hand with the supply ramped over 100 us and every later time 90 us later, core extracted, commit 59d915c) |
 | temperature | -20 to 85 C |
 | detector | 1 pF (0.5 to 2 pF for stability), leakage up to 100 pA out of `in` |
 | bench levels | vref 0.35 V through 1 kohm with 100 nF at the pin (a reference pin), vcal_hi 0.6 V through 1 kohm; Rd and the ladder return their signal currents to lvl, inside each column, so columns share no signal path through a pin |
